@@ -1,0 +1,27 @@
+ilro_bias operating point and copies
+.param vcp=0.45
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+iref vdd iref 10u
+rref vdd iref 20meg
+xbias vdd 0 iref en nb nc pb pc ilro_bias
+
+* 16-unit cascoded copies into the pump's worst drains
+vsnk dsnk 0 {vcp}
+xsc dsnk nc s1 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
+xsb s1 nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
+vsrc dsrc 0 {vdd-vcp}
+xpc dsrc pc s2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16 ad=9.28 as=9.28 pd=65.28 ps=65.28
+xpb s2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=9.28 as=9.28 pd=65.28 ps=65.28
+
+.control
+op
+print v(nb) v(nc) v(pb) v(pc) v(s1) v(s2) i(vsnk) i(vsrc) i(vdd)
+let isnk = -i(vsnk)*1e6
+let isrc = i(vsrc)*1e6
+let ibias = (-i(vdd)*1e6) - isrc
+echo "sink_ua = $&isnk"
+echo "source_ua = $&isrc"
+echo "bias_ua = $&ibias"
+.endc
+.end

@@ -1,0 +1,41 @@
+ilro free-running from a supply ramp with en tied high
+.include ip/ilro.spice
+
+.param tramp=100n
+.param code=0 ref_high=0
+
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vbench vddb 0 pwl(0 0 {tramp} {vdd})
+
+* 10 uA reference with a 20 Mohm source impedance
+iref vddb iref pwl(0 0 {tramp} 10u)
+rref vddb iref 20meg
+
+* en tied high; code and a stopped reference from parameters
+ren vdd en 10k
+vinj0 inj0s 0 {vdd*(code-2*floor(code/2))}
+vinj1 inj1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vinj2 inj2s 0 {vdd*floor(code/4)}
+rinj0 inj0s inj0 1k
+rinj1 inj1s inj1 1k
+rinj2 inj2s inj2 1k
+vclock refa 0 {vdd*ref_high}
+xrefbuf refa 0 0 vddb vddb ref sky130_fd_sc_hd__buf_1
+
+xdut vdd 0 iref en ref inj0 inj1 inj2 clk ilro
+
+* next stage of clk
+xclkbuf clk 0 0 vddb vddb clkload sky130_fd_sc_hd__buf_1
+cclk clk 0 50f
+
+* edge times need a tight truncation error; the default lets the period step by the 1 ns timestep
+.options trtol=1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vdd) vdd#branch
+tran 0.1n 2.5u 0 1n
+wrdata freerun.dat v(clk) v(vdd) i(vdd)
+.endc
+.end

@@ -1,0 +1,30 @@
+* ilro_cp: cascoded 10 uA charge pump on vc, steered by up and dn
+
+.subckt ilro_cp vdd vss up dn en nb nc pb pc vc
+
+* enable
+xmie enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* sink, 16 units
+xmnb ns nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
+xmnc nd nc ns vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
+
+* source, 16 units
+xmpb ps pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=9.28 as=9.28 pd=65.28 ps=65.28
+xmpc pd pc ps vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16 ad=9.28 as=9.28 pd=65.28 ps=65.28
+
+* steering
+* the idle source is dumped to a rail rather than switched off, so its cascode stays in
+* saturation and the full current is there at the edge. each switch pair works as a
+* differential pair on up and dn and holds nd and pd near the level vc has when that side
+* takes over, so little charge moves into vc
+xmnsw vc dn nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnsd vdd up nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpsw vc dn pd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpsd vss up pd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold vc at vss while disabled
+xmhold vc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends ilro_cp

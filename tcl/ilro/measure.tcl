@@ -1,0 +1,381 @@
+package require Tcl 8.6
+package provide ilro::measure 1.0
+
+namespace eval ilro::measure {
+    namespace export read_wrdata column edges periods mean duty_pct \
+        ref_phase phase_error_pct lock_cycles check_running average \
+        integrate_psd jitter_terms jitter_ps settled_period start_time \
+        lock_figures freerun_figures
+}
+
+# wrdata files
+
+# Reads a file written by ngspice's wrdata with wr_singlescale and
+# wr_vecnames set: one header line of names, then one row of numbers per
+# time point. Returns a dict of name -> list of values.
+proc ilro::measure::read_wrdata {path} {
+    if {![file exists $path]} {
+        error "wrdata file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 3} {
+        error "wrdata file $path holds no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    foreach name $names {
+        dict set table $name {}
+    }
+    set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "wrdata file $path, line $row: expected $width fields, got [llength $fields]"
+        }
+        foreach name $names field $fields {
+            if {![regexp $number $field]} {
+                error "wrdata file $path, line $row: '$field' is not a number"
+            }
+            dict lappend table $name [expr {double($field)}]
+        }
+    }
+    return $table
+}
+
+proc ilro::measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no column '$name' (have: [join [dict keys $table] {, }])"
+    }
+    return [dict get $table $name]
+}
+
+# edges
+
+# Crossing times of level in the given direction (rise or fall), linearly
+# interpolated. A crossing counts only after the signal has been beyond
+# level by hysteresis on the other side, so ringing on an edge counts once.
+proc ilro::measure::edges {times values level direction {hysteresis 0.0}} {
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, not '$direction'"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "times and values differ in length"
+    }
+    set sign [expr {$direction eq "rise" ? 1.0 : -1.0}]
+    set result {}
+    set armed 0
+    set previous_time {}
+    set previous_value {}
+    foreach time $times value $values {
+        set relative [expr {$sign * ($value - $level)}]
+        if {$relative < -$hysteresis} {
+            set armed 1
+        }
+        if {$armed && $previous_value ne {} && $relative >= 0.0} {
+            set before [expr {$sign * ($previous_value - $level)}]
+            if {$before < 0.0} {
+                set fraction [expr {-$before / ($relative - $before)}]
+                lappend result [expr {$previous_time + $fraction * ($time - $previous_time)}]
+                set armed 0
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $result
+}
+
+proc ilro::measure::periods {edge_times} {
+    set result {}
+    foreach earlier [lrange $edge_times 0 end-1] later [lrange $edge_times 1 end] {
+        lappend result [expr {$later - $earlier}]
+    }
+    return $result
+}
+
+proc ilro::measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean of an empty list"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Mean high time over period, in percent, over every whole cycle between
+# consecutive rising edges that has one falling edge inside it.
+proc ilro::measure::duty_pct {rising falling} {
+    set duties {}
+    foreach start [lrange $rising 0 end-1] stop [lrange $rising 1 end] {
+        set inside {}
+        foreach time $falling {
+            if {$time > $start && $time < $stop} {
+                lappend inside $time
+            }
+        }
+        if {[llength $inside] != 1} {
+            error "cycle from $start to $stop has [llength $inside] falling edges"
+        }
+        lappend duties [expr {100.0 * ([lindex $inside 0] - $start) / ($stop - $start)}]
+    }
+    if {[llength $duties] == 0} {
+        error "no whole cycle to take a duty cycle from"
+    }
+    return [mean $duties]
+}
+
+# phase against the divided reference
+
+# Phase of each clk edge against ref/N, in output periods, unwrapped:
+# the position of the edge among the ref edges (index plus interpolated
+# fraction) divided by N, less the edge's own count. A locked clk gives a
+# constant; a clk that slips by s periods per cycle drifts by s per edge.
+# Edges outside the span of the ref edges are dropped.
+proc ilro::measure::ref_phase {clk_edges ref_edges harmonic} {
+    if {$harmonic < 1} {
+        error "harmonic must be 1 or more, not $harmonic"
+    }
+    if {[llength $ref_edges] < 2} {
+        error "fewer than two ref edges"
+    }
+    set result {}
+    set index 0
+    set last [expr {[llength $ref_edges] - 1}]
+    set count 0
+    foreach time $clk_edges {
+        if {$time < [lindex $ref_edges 0] || $time >= [lindex $ref_edges end]} {
+            continue
+        }
+        while {$index < $last - 1 && [lindex $ref_edges [expr {$index + 1}]] <= $time} {
+            incr index
+        }
+        set left [lindex $ref_edges $index]
+        set right [lindex $ref_edges [expr {$index + 1}]]
+        set position [expr {$index + ($time - $left) / ($right - $left)}]
+        lappend result [expr {$position / double($harmonic) - $count}]
+        incr count
+    }
+    return $result
+}
+
+# Peak-to-peak spread of the last window phases, in percent of a period.
+proc ilro::measure::phase_error_pct {phases {window 20}} {
+    if {[llength $phases] < $window} {
+        error "only [llength $phases] phases, fewer than the window of $window"
+    }
+    set tail [lrange $phases end-[expr {$window - 1}] end]
+    return [expr {100.0 * ([tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail])}]
+}
+
+# Cycles from the injection enable to the first cycle after which the
+# phase stays inside a band of band_pct of a period, centred on the mean of
+# the last ten phases. Phase 1 is the first cycle after the enable. An
+# unlocked run, or one that settles after limit cycles, gives limit + 1.
+proc ilro::measure::lock_cycles {phases {band_pct 5.0} {lock_limit_pct 5.0} {limit 70}} {
+    if {[llength $phases] < 20} {
+        error "only [llength $phases] phases, fewer than 20"
+    }
+    if {[phase_error_pct $phases 20] > $lock_limit_pct} {
+        return [expr {$limit + 1}]
+    }
+    set centre [mean [lrange $phases end-9 end]]
+    set half [expr {$band_pct / 200.0}]
+    set first [llength $phases]
+    for {set k [expr {[llength $phases] - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $phases $k] - $centre) > $half} {
+            break
+        }
+        set first $k
+    }
+    set cycles [expr {$first + 1}]
+    if {$first == [llength $phases] || $cycles > $limit} {
+        return [expr {$limit + 1}]
+    }
+    return $cycles
+}
+
+# A run whose clk stopped or slowed gives no lock figure: it needs
+# min_cycles edges after the enable and a last edge within max_gap periods
+# of the end.
+proc ilro::measure::check_running {clk_edges enable_time end_time period {min_cycles 60} {max_gap 1.5}} {
+    set after {}
+    foreach time $clk_edges {
+        if {$time > $enable_time} {
+            lappend after $time
+        }
+    }
+    if {[llength $after] < $min_cycles} {
+        error "clock stopped: [llength $after] output cycles after the injection enable, $min_cycles needed"
+    }
+    set gap [expr {($end_time - [lindex $after end]) / $period}]
+    if {$gap > $max_gap} {
+        error [format "clock stopped: last edge %.2f periods before the end, at most %.1f allowed" $gap $max_gap]
+    }
+    return $after
+}
+
+# Time average of a sampled waveform from start to stop, trapezoidal, with
+# the ends interpolated.
+proc ilro::measure::average {times values start stop} {
+    if {$stop <= $start} {
+        error "empty averaging window from $start to $stop"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "averaging window from $start to $stop lies outside the data"
+    }
+    set area 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$t1 <= $start || $t0 >= $stop || $t1 <= $t0} {
+            continue
+        }
+        set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set a [expr {max($t0, $start)}]
+        set b [expr {min($t1, $stop)}]
+        set va [expr {$v0 + $slope * ($a - $t0)}]
+        set vb [expr {$v0 + $slope * ($b - $t0)}]
+        set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+# free-running period and start-up
+
+# Mean of the last count periods.
+proc ilro::measure::settled_period {edge_times {count 4}} {
+    set all [periods $edge_times]
+    if {[llength $all] < $count} {
+        error "only [llength $all] periods, $count needed for a settled period"
+    }
+    return [mean [lrange $all end-[expr {$count - 1}] end]]
+}
+
+# Time from ramp_end to the end of the first period within tolerance of
+# the settled period.
+proc ilro::measure::start_time {edge_times ramp_end settled {tolerance 0.1}} {
+    foreach earlier [lrange $edge_times 0 end-1] later [lrange $edge_times 1 end] {
+        if {$earlier < $ramp_end} {
+            continue
+        }
+        if {abs(($later - $earlier) - $settled) <= $tolerance * $settled} {
+            return [expr {$later - $ramp_end}]
+        }
+    }
+    error "no period after the ramp within [expr {100 * $tolerance}]% of the settled period"
+}
+
+# jitter estimate from .noise
+
+# rms of a noise density (V/sqrt(Hz) at each frequency) from low to high,
+# trapezoidal in power with the ends interpolated.
+proc ilro::measure::integrate_psd {frequencies densities low high} {
+    if {$high <= $low} {
+        error "empty noise band from $low to $high Hz"
+    }
+    if {$low < [lindex $frequencies 0] || $high > [lindex $frequencies end]} {
+        error "noise band from $low to $high Hz lies outside the analysis"
+    }
+    set powers {}
+    foreach density $densities {
+        lappend powers [expr {$density * $density}]
+    }
+    return [expr {sqrt([average $frequencies $powers $low $high] * ($high - $low))}]
+}
+
+# The three variances of the period, in s^2. A trip error stays on the
+# capacitor as overshoot and lengthens two half periods, so white trip
+# noise gives (2 a^2 + 4 b^2)/S^2 with b the worse threshold, noise slower
+# than a period gives 4 (hi^2 + lo^2)/S^2, and the pump's current noise
+# density SI (A^2/Hz) gives SI T/(2 ICP^2).
+proc ilro::measure::jitter_terms {white_lo white_hi slow_lo slow_hi slope current_psd period icp} {
+    if {$slope <= 0.0 || $icp <= 0.0 || $period <= 0.0} {
+        error "slope, period and pump current must be positive"
+    }
+    set worse [expr {max($white_lo, $white_hi)}]
+    set better [expr {min($white_lo, $white_hi)}]
+    set white [expr {(2.0 * $better**2 + 4.0 * $worse**2) / $slope**2}]
+    set slow [expr {4.0 * ($slow_lo**2 + $slow_hi**2) / $slope**2}]
+    set pump [expr {$current_psd * $period / (2.0 * $icp**2)}]
+    return [dict create white $white slow $slow pump $pump]
+}
+
+proc ilro::measure::jitter_ps {terms} {
+    set total 0.0
+    foreach name {white slow pump} {
+        if {![dict exists $terms $name]} {
+            error "jitter term '$name' is missing"
+        }
+        set total [expr {$total + [dict get $terms $name]}]
+    }
+    return [expr {1e12 * sqrt($total)}]
+}
+
+# bench figures
+
+# Figures of the lock bench from its second pass: clk, ref and the supply
+# current, the injection enable and the end of the run. first_period is the
+# free period of the first pass, which set the reference.
+proc ilro::measure::lock_figures {table harmonic enable_time end_time vdd first_period} {
+    set times [column $table time]
+    set level [expr {$vdd / 2.0}]
+    set hysteresis [expr {$vdd / 10.0}]
+    set clk_rising [edges $times [column $table v(clk)] $level rise $hysteresis]
+    set clk_falling [edges $times [column $table v(clk)] $level fall $hysteresis]
+    set ref_rising [edges $times [column $table v(ref)] $level rise $hysteresis]
+
+    # free period again
+    set before {}
+    foreach time $clk_rising {
+        if {$time < $enable_time} {
+            lappend before $time
+        }
+    }
+    if {[llength $before] < 5} {
+        error "clock stopped: [llength $before] edges before the injection enable, 5 needed"
+    }
+    set free_period [settled_period $before 4]
+    set drift [expr {abs($free_period - $first_period) / $first_period}]
+    if {$drift > 0.002} {
+        error [format "free period of the second pass (%.4g ns) differs from the first (%.4g ns) by %.2f%%" \
+            [expr {1e9 * $free_period}] [expr {1e9 * $first_period}] [expr {100 * $drift}]]
+    }
+
+    # locked stretch
+    set ref_period [mean [periods $ref_rising]]
+    set after [check_running $clk_rising $enable_time $end_time [expr {$harmonic * $ref_period}]]
+    set phases [ref_phase $after $ref_rising $harmonic]
+    set error_pct [phase_error_pct $phases 20]
+    set figures [dict create \
+        free_mhz [expr {1e-6 / $free_period}] \
+        phase_error_pct $error_pct \
+        lock_cycles [lock_cycles $phases]]
+    set window [lrange $after end-20 end]
+    if {$error_pct <= 5.0} {
+        dict set figures duty_pct [duty_pct $window $clk_falling]
+    }
+    set supply [average $times [column $table i(vdd)] [lindex $window 0] [lindex $window end]]
+    dict set figures idd_ua [expr {-1e6 * $supply}]
+    return $figures
+}
+
+# Figures of the free-running bench: settled frequency and duty over the
+# last four cycles, supply current over them, and the start-up time from
+# the end of the supply ramp.
+proc ilro::measure::freerun_figures {table ramp_end vdd} {
+    set times [column $table time]
+    set level [expr {$vdd / 2.0}]
+    set hysteresis [expr {$vdd / 10.0}]
+    set rising [edges $times [column $table v(clk)] $level rise $hysteresis]
+    set falling [edges $times [column $table v(clk)] $level fall $hysteresis]
+    set period [settled_period $rising 4]
+    set window [lrange $rising end-4 end]
+    set supply [average $times [column $table i(vdd)] [lindex $window 0] [lindex $window end]]
+    return [dict create \
+        freq_mhz [expr {1e-6 / $period}] \
+        duty_pct [duty_pct $window $falling] \
+        idd_ua [expr {-1e6 * $supply}] \
+        start_ns [expr {1e9 * [start_time $rising $ramp_end $period]}]]
+}
