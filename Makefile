@@ -2,13 +2,22 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_027C_1v80
 
-.PHONY: sim test check pending lock
+.PHONY: sim test check pending lock blocks
 
 sim:
 	$(SIGNOFF) sim signoff/ilro.toml lock --corner $(CORNER) --at harmonic=3 --at detune_pct=1
 
 test:
 	tclsh tests/all.tcl
+
+# block benches at the three corners, then both crossings; figures only
+BLOCKS := bias cp comp_trip comp_delay latch inj loop_delay
+blocks:
+	@for bench in $(BLOCKS); do \
+		$(SIGNOFF) sim signoff/ilro.toml $$bench --corner tt_027C_1v80,ss_n40C_1v62,ff_105C_1v98 || exit 1; \
+		$(SIGNOFF) sim signoff/ilro.toml $$bench --corner ss_n40C_1v62 --at vdd=1.98 || exit 1; \
+		$(SIGNOFF) sim signoff/ilro.toml $$bench --corner ff_105C_1v98 --at vdd=1.62 || exit 1; \
+	done
 
 lock:
 	$(SIGNOFF) lock

@@ -28,8 +28,9 @@ xdut vdd 0 iref en ref inj0 inj1 inj2 clk ilro
 xclkbuf clk 0 0 vddb vddb clkload sky130_fd_sc_hd__buf_1
 cclk clk 0 50f
 
-* edge times need a tight truncation error; the default lets the period step by the 1 ns timestep
-.options trtol=1
+* edge times need a tight tolerance: at the default, ref's breakpoints and the 1 ns step move
+* single periods by up to 0.8%
+.options reltol=1e-4
 
 .control
 set wr_singlescale

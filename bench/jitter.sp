@@ -46,7 +46,7 @@ xcpdn vdd 0 low high en2 nb3 nc3 pb3 pc3 vcdn ilro_cp
 rup vcup mid 1k noisy=0
 rdn vcdn mid 1k noisy=0
 
-* edge times need a tight truncation error
+* edge times need a tight tolerance
 .options trtol=1 itl1=500 itl2=500
 
 .control
@@ -77,11 +77,11 @@ save all
 op
 let start = v(vhi2) - 0.02
 let stop = v(vhi2) + 0.02
-dc vinhi $&start $&stop 1m
+dc vinhi $&start $&stop 2m
 meas dc coarse_hi when v(outhi)=$half > /dev/null
-let start = coarse_hi - 0.5m
-let stop = coarse_hi + 0.5m
-dc vinhi $&start $&stop 10u
+let start = coarse_hi - 1m
+let stop = coarse_hi + 1m
+dc vinhi $&start $&stop 40u
 meas dc trip_hi when v(outhi)=$half > /dev/null
 set trip_hi = "$&trip_hi"
 alter vinhi dc = $trip_hi
@@ -94,11 +94,11 @@ noise v(outhi) vinhi dec 20 1k 5g
 op
 let start = v(vlo2) - 0.02
 let stop = v(vlo2) + 0.02
-dc vinlo $&start $&stop 1m
+dc vinlo $&start $&stop 2m
 meas dc coarse_lo when v(outlo)=$half > /dev/null
-let start = coarse_lo - 0.5m
-let stop = coarse_lo + 0.5m
-dc vinlo $&start $&stop 10u
+let start = coarse_lo - 1m
+let stop = coarse_lo + 1m
+dc vinlo $&start $&stop 40u
 meas dc trip_lo when v(outlo)=$half > /dev/null
 set trip_lo = "$&trip_lo"
 alter vinlo dc = $trip_lo

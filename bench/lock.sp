@@ -37,8 +37,9 @@ vdetune detune_node 0 {detune_pct}
 rharmonic harmonic_node 0 1meg
 rdetune detune_node 0 1meg
 
-* edge times need a tight truncation error; the default lets the period step by the 1 ns timestep
-.options trtol=1
+* edge times need a tight tolerance: at the default, ref's breakpoints and the 1 ns step move
+* single periods by up to 0.8%
+.options reltol=1e-4
 
 .control
 set wr_singlescale
@@ -60,6 +61,11 @@ let first_period = (last_edge - first_edge)/4
 let free_hz = 1/first_period
 set free_hz = $&free_hz
 let tstop = $enable + 72/(free_hz*(1 + detune/100)) + 20n
+
+* 14 us of simulated time in all; a clock too slow for 72 periods then fails in the post
+if tstop > 12.5u
+  let tstop = 12.5u
+end
 echo "$&first_period $enable $&harmonic $&supply" > lock_first_pass.txt
 
 * second pass, locked

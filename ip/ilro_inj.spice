@@ -9,9 +9,12 @@ xr2p rp n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xrtn n1 vdd rb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrtp n1 vss rb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* pair and binary tail legs
-xpa da rp tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpb db rb tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* sink: binary legs steered from vc while ref is low
+* the output switches have their own enable in series, because with injection off a bare switch
+* would still pass the charge of tail and ps to vc on every ref edge and pull the free oscillator
+xsnk vc rb sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xskon sk on tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsnd vdd rp tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xton tail on tsum vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xl0s tsum inj0 l0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xl0c l0 nc l0m vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -23,33 +26,30 @@ xl2s tsum inj2 l2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 xl2c l2 nc l2m vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
 xl2b l2m nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
 
-* standing current, one unit per side
-xsac da nc sa vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsas sa on sam vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsab sam nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsbc db nc sb vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsbs sb on sbm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsbb sbm nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* source mirror feed, the same binary legs
+xpon pg on psum vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm0s psum inj0 m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm0c m0 nc m0m vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm0b m0m nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm1s psum inj1 m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm1c m1 nc m1m vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xm1b m1m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xm2s psum inj2 m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm2c m2 nc m2m vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
+xm2b m2m nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
 
-* source path
-* l=0.75 trades output resistance over the vc swing against the diode pole
-xda da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsrc vc da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* sink path
-* the pair only pulls current, so both diodes are pmos and the sink needs one turn more than the source.
-* the extra nmos stage is short and cascoded from nc, so it adds little delay and tracks no vds on vc.
-xdb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpm nm db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnmc nm nc nmx vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74
-xnm nmx nm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsnkc vc nc snkx vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74
-xsnk snkx nm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* source: dc mirror steered into vc while ref is high
+xpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xps ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xsrc vc rb sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xspon sp onb ps vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsrd vss rp ps vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * off clamps
-xcla da on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xclb db on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcln nm onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcla pg on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* hold tsum at vss, because nb and nc falling at en pull the leg nodes below vss and xton then
+* leaks nanoamps out of vc
+xcln tsum onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * edge delay line
 xe1n e1 rp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

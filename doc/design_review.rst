@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it by hand and with small cycle scripts,
+and ran no circuit simulation. A second reading of the plan and the
+specification added cases S1 and S2. The table keeps each failing case, its
+severity, the fix (or the reason for none) and the test or run that covers it.
+Where the cover is not built yet, the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A trip error stays on the capacitor as overshoot and lengthens two
+       half periods, so white trip noise gives sqrt(6) sigma/S, 245 ps at
+       1 mV per threshold and 10 mV/ns, where sqrt(2) sigma/S gave 141 ps.
+       Integrating comparator noise over its small-signal bandwidth instead
+       of up to 1/(2 tc) reads about ten times low.
+     - Serious
+     - The jitter estimate adds (2 sigma_a^2 + 4 sigma_b^2)/S^2 for white
+       trip noise, 4 (sigma_hi^2 + sigma_lo^2)/S^2 for noise slower than a
+       period and SI T/(2 ICP^2) for the pump. Comparator noise is
+       integrated from 1/T to 1/(2 tc) with tc measured in the running
+       oscillator. A run whose operating point fell back to a transient one
+       fails.
+     - Tcl tests ``jitter-white-1`` (245 ps), ``jitter-slow-1`` (283 ps) and
+       ``jitter-worse-1``; the jitter bench at every corner.
+   * - R2
+     - At ss, -40 C and 1.62 V the lower tap (0.54 V) lies in the dead band
+       of a standard-threshold rail-to-rail input, so comp_lo trips near
+       0.38 V or never.
+     - Serious
+     - Both input pairs of ilro_comp are lvt devices, as is every PMOS whose
+       Vsg sets a headroom at 1.62 V.
+     - ``bench/blocks/comp_trip.sp`` at the three corners and both
+       crossings; trip points within 3.3 mV of the taps.
+   * - R3
+     - A 6 ns comparator budget put the slow crossing (ss, -40 C, 1.98 V,
+       capacitance high) at 5.8 MHz, and a fast loop could put the fast
+       crossing (ff, 105 C, 1.62 V, capacitance low) above 10 MHz.
+     - Serious
+     - A two-sided budget for the whole loop delay, and both crossings kept
+       as rows of the project.
+     - Rows ``free_running_slow_crossing`` and
+       ``free_running_fast_crossing``; ``bench/blocks/loop_delay.sp`` and
+       ``bench/blocks/comp_delay.sp``.
+   * - R4
+     - At zero detuning a dead injection path holds a constant phase, so
+       every locked row passed without injection.
+     - Serious
+     - Every locked row detunes by 1% or more.
+     - The planted fault ``inj_output_open`` (the transconductor's output
+       opened), which must fail ``main_corners``.
+   * - R5
+     - An unlocked run printed its cycle count plus one, a clock that stopped
+       at the injection enable printed 1, and one at half rate fitted under
+       the lock time limit.
+     - Serious
+     - Only edges after the enable count. A run with fewer than 60 of them,
+       or with its last edge more than 1.5 periods before the end, prints no
+       figure. An unlocked run prints 71.
+     - Tcl tests ``lock-bench-4`` (flat clk), ``lock-bench-5`` (stops at the
+       enable), ``lock-bench-6`` (half rate), ``lock-bench-3`` and
+       ``lock-cycles-2`` (unlocked).
+   * - R6
+     - A mirror diode that switches fully off decays over 5 to 15 ns and
+       loses the square shape, which took the 3x and 5x half ranges below
+       their rows.
+     - Serious
+     - No mirror in ilro_inj switches. The sink copy of the tail legs is
+       steered by an NMOS pair between vc and vdd, and a DC PMOS mirror of
+       the source copy is steered by a PMOS pair between vc and vss, so both
+       halves of the square come from currents that never stop. A first cut
+       with standing currents in switched diodes met the charge figure but
+       its small mirrors put the locked duty outside 45% to 55% under
+       mismatch (Design failures, Transconductor offset).
+     - ``bench/blocks/inj.sp``: charge per input half period at 1x, 3x and
+       5x at the three corners (93.1% at 5x at ss).
+   * - R7
+     - The rows cause about 87 whole-circuit runs, with a sequential search,
+       more than the CPU time planned for CI.
+     - Serious
+     - The agreement search brackets the model's figure with at most six runs
+       a corner; the free passes are 1.5 us and 1 us long; faults aim at
+       short rows.
+     - The wall time and CPU time of the whole CI run, recorded in the README.
+   * - R8
+     - Without a loop delay the published oscillator runs at 5.95 MHz, not
+       5.42 MHz, and both published lock cases fail.
+     - Moderate
+     - The published case takes a 4.1 ns loop delay from its published
+       period.
+     - Not built yet: a model test that the published case runs free at
+       5.42 MHz within 0.5% (pending with the model).
+   * - R9
+     - Four windows of 32 cycles do not fit the lock run, and an exact count
+       drops lock at the edge of the range.
+     - Moderate
+     - Windows of 8 cycles, N x 8 +- 1 per window and N x 32 +- 1 over
+       four, a Gray counter of at least 8 bits.
+     - Not built yet: the lock detector's bench and the main decks' print
+       of lock (pending).
+   * - R10
+     - A failed first-pass measure, or a sample that changed between passes,
+       puts a detuned run at the wrong frequency.
+     - Moderate
+     - The first pass measures after the ladder has settled; the post
+       measures the free period of the second pass again and fails the run
+       if it differs from the first by more than 0.2%.
+     - That comparison in every lock run, mismatch samples included; Tcl
+       test ``lock-bench-7``.
+   * - R11
+     - A reference stuck at code 2 injects a DC of 1.25 uA (duty 43.75% or
+       56.25%); at code 7 the slow corner runs at 5.5 MHz.
+     - Moderate
+     - ilro_inj turns its tail off when ref has shown no edge for about
+       300 ns.
+     - ``bench/blocks/inj.sp`` (output 500 ns after ref stops) and the
+       freerun bench with ref stuck high and low at codes 2 and 7.
+   * - S1
+     - With injection dead and ref 1% above 3 fnat, 32 clk cycles hold 96.96
+       ref edges, so every window reads 24 or 25 and every sum 96 or 97.
+       The detector keeps lock while the phase slips a whole period every
+       100 cycles, and at N = 1 it hides up to 3% of frequency error.
+     - Serious
+     - The detector accumulates the count error from the first good window
+       without restarting it, drops lock when the total leaves +-1, and
+       raises it only after several hundred cycles inside.
+     - Not built yet: a 1% slip with injection off on the detector's bench
+       (pending with the detector).
+   * - S2
+     - Both comparators are one cell with vc on opposite inputs, so a common
+       offset moves the trips apart: 15 mV each puts the slow crossing at
+       5.84 MHz and the fast one at 10.4 MHz, and the pump's 2% comes on
+       top. Blocks within their own budgets miss the window.
+     - Serious
+     - The trip spacing and pump current errors together stay within 1.3%
+       at both crossings: about 3 mV a trip and 1% of pump current.
+     - The crossing rows; ``bench/blocks/comp_trip.sp`` and
+       ``bench/blocks/cp.sp`` at both crossings.

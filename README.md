@@ -1,0 +1,102 @@
+# dibrox ILRO
+
+The ILRO is an injection-locked relaxation oscillator for SKY130: the 8 MHz
+internal clock of a microcontroller, untrimmed, that runs free and locks to a
+reference clock at its fundamental or at three times its frequency as a
+divide-by-3. A cascoded charge pump charges and discharges a 1 pF MIM
+capacitor on node vc with 10 uA (ICP) between one third and two thirds of the
+supply. Two rail-to-rail-input comparators compare vc with the taps of a
+res_high_po ladder and set or reset an SR latch, whose output steers the pump
+and is the clock. A differential-pair transconductor, switched by the
+reference, adds a square current of plus or minus Itail to vc, with Itail set
+from pins in steps of ICP/16. Odd-harmonic injection locking gives a lock
+half-range of Itail/(ICP Tnat) in hertz at every odd harmonic, and even
+harmonics give no lock.
+
+```
+            iref (10 uA in)                        inj2..0    ref
+                 |                                      |       |
+             ilro_bias --- nb, nc, pb, pc ---+----------+-- ilro_inj
+                 |                           |                  | +-Itail
+  vdd ---- ilro_ladder -- vhi, vlo           +-- ilro_cp --+----+
+                 |          |                     ^  ^     |
+                 |     +----+-------+             |  |    vc --- ilro_cap
+                 |     |            |           up  dn     |
+               comp_hi (vc > vhi)  comp_lo (vc < vlo) <----+
+                     \ r            / s
+                      ilro_latch (SR, en reset, drivers) ----> clk
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| iref | input | 10 uA sunk from the bench reference into an NMOS diode |
+| en | input | enable, active high; low turns every bias off, resets the latch and holds vc at vss |
+| ref | input | reference clock, rail to rail |
+| inj2, inj1, inj0 | input | injection tail code, inj2 the most significant bit: Itail = code x ICP/16, code 0 turns injection off |
+| clk | output | clock, rail to rail, for a kit buffer input and 50 fF |
+
+## Blocks
+
+Each leaf is a hand-written SPICE subcircuit in `ip/`. The top `ip/ilro.spice`
+instantiates them and carries the estimated wire loads between them; the
+benches include it.
+
+| Leaf | Function |
+|---|---|
+| ilro_bias | low-voltage cascode mirror of iref with a start-up device; gates nb, nc, pb and pc in units of ICP/16 |
+| ilro_cp | cascoded 10 uA source and sink, each steered between vc and a rail so that its cascode stays in saturation |
+| ilro_cap | 21.6 um square cap_mim_m3_1, 0.946 pF at tt, so that vc carries about 1 pF with its load |
+| ilro_ladder | three res_high_po sections of about 131 kohm, end switches, taps decoupled by 0.21 pF or more |
+| ilro_comp | lvt NMOS and PMOS input pairs summed into a push-pull gain node, then two inverters; used twice |
+| ilro_latch | NOR SR latch reset by en, pump drivers and the clk buffer |
+| ilro_inj | two copies of the binary tail legs: an NMOS pair switched by ref and its complement steers one copy out of vc or to vdd, and a PMOS pair steers a DC PMOS mirror of the other into vc or to vss; an idle timer turns both off about 300 ns after ref stops |
+
+## Changes from the published oscillator
+
+The published oscillator (Enhanced Mathematical Model for Studying
+Fundamental Behaviors of Injection Locked Relaxation Oscillator, Section V)
+runs at 3.3 V in 0.35 um, with 25 uA into 1 pF between 0.65 V and 2.75 V and a
+Schmitt trigger. This design carries it to 1.8 V as follows.
+
+| Published | Here | Reason |
+|---|---|---|
+| 3.3 V supply | 1.62 V to 1.98 V | the microcontroller's core supply |
+| 25 uA into 1 pF | 10 uA into 1 pF | 8 MHz with a swing of a third of the supply |
+| thresholds 0.65 V and 2.75 V | vdd/3 and 2vdd/3 | thresholds track the supply and stay inside the pump's headroom |
+| Schmitt trigger | two comparators, a ladder and an SR latch | thresholds set by resistor ratios, not by transistor switching points |
+| ideal injected current | differential-pair transconductor with a pin-set tail | a real, switchable injection whose square shape gives equal lock ranges in hertz at every odd harmonic |
+
+## Tools and commands
+
+The project needs `signoff`, the sign-off command installed on the machine
+(`signoff help`), with ngspice, tclsh with tcltest, and make. Only a last line
+of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list in `signoff/pending`.
+
+    make sim      # the lock bench at the typical corner, 3x, 1% detuning
+    make check    # Tcl tests, signoff run on each configuration, then the pending list
+    make test     # Tcl tests of the measurement package alone
+    make blocks   # block benches at the three corners and both crossings
+
+`.ci/run` runs `make check`. The measurements (edges, period, duty, phase
+against ref/N, lock time, supply current, the jitter sum) are the Tcl package
+in `tcl/ilro/`, tested by `tests/measure.test`.
+
+CI_TIME
+
+## Not built yet
+
+The real-number SystemVerilog model, the lock detector and its flow, the
+drawn and extracted core (charge pump, capacitor and comparators) and the
+planted faults that come with them are not built. Their rows stand in
+`signoff/pending`. The lock detector must accumulate its count error from the
+first good window without restarting it, drop lock as soon as the total leaves
+plus or minus one count, and raise lock only after several hundred cycles
+inside, so that a 1% slip with the injection off never reads as lock.
