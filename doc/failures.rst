@@ -23,8 +23,9 @@ no DC current, was one cause and was replaced by a metal link. The off-state
 switches on the bias nodes are the other: removing all five cleared it in a
 scratch copy, removing any four did not. They are kept, because en must turn
 every bias off, and the trip-point sweeps of the jitter bench pay for it in
-run time (about 3 minutes at tt). Raising itl1 and itl2 to 500 in that deck
-cut the fallbacks by about three quarters.
+run time (under a minute at tt, several minutes at ss). Raising itl1 and itl2
+to 500 in that deck cut the fallbacks by about three quarters, and its sweeps
+use 2 mV and then 40 uV steps. The cause is not found yet.
 
 Period stepping by the time step
 --------------------------------

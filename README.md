@@ -29,7 +29,45 @@ harmonics give no lock.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors with junction areas and
+estimated wire loads, no layout yet), made by `make check` in a clean clone of
+commit 1b93808 on 2026-12-24 (`signoff run signoff/ilro.toml`, verdict
+SIGNOFF OPEN). Corners: tt_027C_1v80, ss_n40C_1v62 (res and cap high) and
+ff_105C_1v98 (res and cap low).
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| main_tt, main_corners: phase error at 3x, 1% detuning | at most 5% | 0.045% | 0.015% | 0.0003% |
+| free_running_freq | 6 to 10 MHz | 7.73 MHz | 7.46 MHz | 8.00 MHz |
+| free_running_slow_crossing (ss, 1.98 V) | 6 to 10 MHz | | 6.38 MHz | |
+| free_running_fast_crossing (ff, 1.62 V) | 6 to 10 MHz | | | 9.52 MHz |
+| lock_fundamental, +-8% | at most 5% | worst 0.097% over the three corners | | |
+| lock_third, +-2.5% | at most 5% | worst 0.066% over the three corners | | |
+| lock_fifth, +-1.5% (stretch) | at most 5% | worst 0.081% over the three corners | | |
+| lock_time_third, +-1.5% | at most 50 cycles | 7 | 8 | 6 |
+| duty_locked, 8 mismatch samples a corner | 45% to 55% | 49.2% to 50.0% | 48.9% to 49.9% | 49.2% to 49.8% |
+| period_jitter, estimate from .noise | at most 200 ps | 159 ps | 183 ps | 163 ps |
+| supply_current, locked at 3x | at most 160 uA | 92.6 uA | | |
+| startup | at most 1000 ns | 293 ns | 343 ns | 277 ns |
+| free_running_ref_stopped, codes 2 and 7 | 6 to 10 MHz | 7.46 to 8.00 MHz over the corners | | |
+| duty_ref_stopped, codes 2 and 7 | 45% to 55% | 49.7% to 49.8% over the corners | | |
+
+The rows of the model and of the lock detector are not measured yet; they
+stand in `signoff/pending`.
+
+Block figures from `make blocks` on commit 1b93808 (schematic), and the
+transconductor at 40 MHz from `signoff sim signoff/ilro.toml inj --at fref=40e6`
+on the same commit:
+
+| Figure | tt | ss | ff | ss, 1.98 V | ff, 1.62 V |
+|---|---|---|---|---|---|
+| pump source, vc at vdd/2 | 10.08 uA | 10.04 uA | 10.24 uA | 10.07 uA | 10.20 uA |
+| pump sink, vc at vdd/2 | 10.06 uA | 10.04 uA | 10.07 uA | 10.07 uA | 10.05 uA |
+| comp_hi trip minus tap | -0.65 mV | -0.10 mV | -1.12 mV | 0.93 mV | -2.77 mV |
+| comp_lo trip minus tap | 0.40 mV | -0.40 mV | 1.16 mV | -1.28 mV | 3.29 mV |
+| loop delay at vhi, at vlo | 2.65, 3.02 ns | 3.34, 4.30 ns | 2.55, 2.58 ns | 2.85, 3.15 ns | 2.46, 2.80 ns |
+| injection charge per half period at 5x | 98.1% | 93.1% | 108.7% | | |
+| injection average current, 50% ref at 8 MHz | -0.002 uA | -0.007 uA | -0.001 uA | | |
 
 ## Pins
 
@@ -89,7 +127,12 @@ everything that failed is on the pending list in `signoff/pending`.
 against ref/N, lock time, supply current, the jitter sum) are the Tcl package
 in `tcl/ilro/`, tested by `tests/measure.test`.
 
-CI_TIME
+The whole CI run took 999 s of wall time on this machine's 8 cores (clean
+clone of commit 1b93808, 2026-12-24). A whole `signoff run` of the working
+tree just before that commit, whose jitter deck swept more DC points, took
+92 minutes of CPU time measured with `time`. A 2-core machine should then need
+somewhat under an hour; that was estimated, not run. `.ci/run` now prints its
+own CPU time after the wall time.
 
 ## Not built yet
 
