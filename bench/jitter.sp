@@ -46,7 +46,8 @@ xcpdn vdd 0 low high en2 nb3 nc3 pb3 pc3 vcdn ilro_cp
 rup vcup mid 1k noisy=0
 rdn vcdn mid 1k noisy=0
 
-* edge times need a tight tolerance
+* tight truncation error for the edge times; more newton iterations, because every dc
+* point through ilro_bias otherwise falls back to gmin stepping
 .options trtol=1 itl1=500 itl2=500
 
 .control
