@@ -10,14 +10,18 @@ sim:
 test:
 	tclsh tests/all.tcl
 
-# block benches at the three corners, then both crossings; figures only
+# block benches at the three corners, both supply crossings, then passives against transistors;
+# figures only, each run in its own folder under runs/blocks
 BLOCKS := bias cp comp_trip comp_delay latch inj loop_delay
+CROSSINGS := bench/blocks/crossings.toml
 blocks:
 	@for bench in $(BLOCKS); do \
-		$(SIGNOFF) sim signoff/ilro.toml $$bench --corner tt_027C_1v80,ss_n40C_1v62,ff_105C_1v98 || exit 1; \
-		$(SIGNOFF) sim signoff/ilro.toml $$bench --corner ss_n40C_1v62 --at vdd=1.98 || exit 1; \
-		$(SIGNOFF) sim signoff/ilro.toml $$bench --corner ff_105C_1v98 --at vdd=1.62 || exit 1; \
+		$(SIGNOFF) sim signoff/ilro.toml $$bench --corner tt_027C_1v80,ss_n40C_1v62,ff_105C_1v98 --out runs/blocks/$$bench || exit 1; \
+		$(SIGNOFF) sim signoff/ilro.toml $$bench --corner ss_n40C_1v62 --at vdd=1.98 --out runs/blocks/$$bench-slow || exit 1; \
+		$(SIGNOFF) sim signoff/ilro.toml $$bench --corner ff_105C_1v98 --at vdd=1.62 --out runs/blocks/$$bench-fast || exit 1; \
+		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner ss_n40C_1v62_rclow,ff_105C_1v98_rchigh --out runs/blocks/$$bench-passives || exit 1; \
 	done
+	$(SIGNOFF) sim $(CROSSINGS) freerun --corner ss_n40C_1v62_rclow,ff_105C_1v98_rchigh --samples 0 --out runs/blocks/freerun-passives
 
 lock:
 	$(SIGNOFF) lock

@@ -1,8 +1,11 @@
-ilro free-running from a supply ramp with en tied high
+ilro free-running from a supply ramp with en tied high, or from en rising with the supply up
 .include ip/ilro.spice
 
 .param tramp=100n
-.param code=0 ref_high=0
+.param code=0 ref_high=0 en_rise=0
+.param fref=24e6 tref=1u
+.param en_tied={en_rise > 0 ? 0 : 1}
+.param en_step={max(en_rise, tramp+1n)}
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vbench vddb 0 pwl(0 0 {tramp} {vdd})
@@ -11,15 +14,18 @@ vbench vddb 0 pwl(0 0 {tramp} {vdd})
 iref vddb iref pwl(0 0 {tramp} 10u)
 rref vddb iref 20meg
 
-* en tied high; code and a stopped reference from parameters
-ren vdd en 10k
+* en tied high, or low until en_rise; code and a stopped reference from parameters
+ven ens 0 pwl(0 0 {tramp} {vdd*en_tied} {en_step} {vdd*en_tied} {en_step+1n} {vdd})
+ren ens en 10k
 vinj0 inj0s 0 {vdd*(code-2*floor(code/2))}
 vinj1 inj1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vinj2 inj2s 0 {vdd*floor(code/4)}
 rinj0 inj0s inj0 1k
 rinj1 inj1s inj1 1k
 rinj2 inj2s inj2 1k
-vclock refa 0 {vdd*ref_high}
+* ref runs for tref after the ramp, then stops at ref_high, so the idle timer times out after real
+* edges. it stays quiet in the start-up case from en, whose current with en low is leakage alone
+vclock refa 0 pulse({vdd*ref_high} {vdd*(ref_high+en_tied*(1-2*ref_high))} {tramp} 0.2n 0.2n {0.5/fref-0.2n} {1/fref} {floor(tref*fref)})
 xrefbuf refa 0 0 vddb vddb ref sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 iref en ref inj0 inj1 inj2 clk ilro
@@ -35,8 +41,8 @@ cclk clk 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vdd) vdd#branch
+save v(clk) v(vdd) v(en) vdd#branch
 tran 0.1n 2.5u 0 1n
-wrdata freerun.dat v(clk) v(vdd) i(vdd)
+wrdata freerun.dat v(clk) v(vdd) v(en) i(vdd)
 .endc
 .end

@@ -306,6 +306,50 @@ test freerun-1 {start-up ends with the first period within 10% of the settled on
         [format %.1f [dict get $figures duty_pct]] [format %.1f [dict get $figures idd_ua]]
 } -result {8.000 665.0 50.0 50.0}
 
+# A free-running table with en low until en_rise, then clk rising at
+# rises; the supply draws idle with en low and running after.
+proc en_table {en_rise rises idle running stop} {
+    set falls {}
+    foreach earlier [lrange $rises 0 end-1] later [lrange $rises 1 end] {
+        lappend falls [expr {($earlier + $later) / 2}]
+    }
+    set en {{0 0}}
+    if {$en_rise < $stop} {
+        lappend en [list [expr {$en_rise - 0.1e-9}] 0] [list [expr {$en_rise + 0.1e-9}] 1.8]
+    }
+    set table [lock_table [clock_points $rises $falls 1.8] $en $stop 0]
+    set supply {}
+    foreach time [dict get $table time] {
+        lappend supply [expr {$time < $en_rise ? $idle : $running}]
+    }
+    dict set table v(en) [dict get $table v(ref)]
+    dict set table i(vdd) $supply
+    return $table
+}
+
+test en-start-1 {start-up counts from en, not from the supply ramp} -body {
+    set rises [concat 1.45e-6 [series 1.6e-6 125e-9 7]]
+    set table [en_table 1.3e-6 $rises -40e-9 -90e-6 2.5e-6]
+    set figures [en_start_figures $table 0.1e-6 1.8]
+    list [format %.1f [dict get $figures en_start_ns]] [format %.3f [dict get $figures idd_en_low_ua]] \
+        [format %.3f [dict get $figures freq_mhz]]
+} -result {425.0 0.040 8.000}
+
+test en-start-2 {en low for less than 1 us after the ramp fails} -body {
+    set table [en_table 0.8e-6 [series 1.0e-6 125e-9 9] -40e-9 -90e-6 2.5e-6]
+    en_start_figures $table 0.1e-6 1.8
+} -returnCodes error -match glob -result {en low for 700 ns*}
+
+test en-start-3 {en that never rises fails} -body {
+    set table [en_table 3e-6 {} -40e-9 -90e-6 2.5e-6]
+    en_start_figures $table 0.1e-6 1.8
+} -returnCodes error -match glob -result {en never rises*}
+
+test en-start-4 {a clock running while en is low fails} -body {
+    set table [en_table 1.3e-6 [series 0.5e-6 125e-9 14] -40e-9 -90e-6 2.5e-6]
+    en_start_figures $table 0.1e-6 1.8
+} -returnCodes error -match glob -result {clk rises at 500 ns while en is low}
+
 # jitter estimate
 
 test jitter-white-1 {1 mV at each threshold at 10 mV/ns is 245 ps of white jitter} -body {

@@ -23,7 +23,8 @@ ilro_inj charge per half period, offset, supply current and idle turn-off
 
 vdd vdd 0 {vdd}
 vddi vddi 0 {vdd}
-* en high from the operating point, since ilro_bias does not restart after en low
+* en high from the operating point and low only at the end. the bias restarts from en rising, which
+* the freerun bench's start-up case from en covers, so this bench spends no time on it
 ven en 0 pwl(0 {vdd} {toff} {vdd} {toff+1n} 0)
 iref vdd iref 10u
 rref vdd iref 20meg

@@ -5,7 +5,7 @@ namespace eval ilro::measure {
     namespace export read_wrdata column edges periods mean duty_pct \
         ref_phase phase_error_pct lock_cycles check_running average \
         integrate_psd jitter_terms jitter_ps settled_period start_time \
-        lock_figures freerun_figures
+        lock_figures freerun_figures en_start_figures
 }
 
 # wrdata files
@@ -378,4 +378,40 @@ proc ilro::measure::freerun_figures {table ramp_end vdd} {
         duty_pct [duty_pct $window $falling] \
         idd_ua [expr {-1e6 * $supply}] \
         start_ns [expr {1e9 * [start_time $rising $ramp_end $period]}]]
+}
+
+# Start-up from en rising with the supply already up. en must have been low
+# for at least low_min after ramp_end; the current with en low is averaged
+# over the last half of that time, ending 50 ns before the edge.
+proc ilro::measure::en_start_figures {table ramp_end vdd {low_min 1e-6}} {
+    set times [column $table time]
+    set level [expr {$vdd / 2.0}]
+    set hysteresis [expr {$vdd / 10.0}]
+    set en_edges [edges $times [column $table v(en)] $level rise $hysteresis]
+    set en_rise {}
+    foreach time $en_edges {
+        if {$time > $ramp_end} {
+            set en_rise $time
+            break
+        }
+    }
+    if {$en_rise eq ""} {
+        error "en never rises after the supply ramp"
+    }
+    if {$en_rise - $ramp_end < $low_min} {
+        error [format "en low for %.0f ns after the ramp, at least %.0f ns needed" \
+            [expr {1e9 * ($en_rise - $ramp_end)}] [expr {1e9 * $low_min}]]
+    }
+    set rising [edges $times [column $table v(clk)] $level rise $hysteresis]
+    foreach time $rising {
+        if {$time < $en_rise} {
+            error [format "clk rises at %.0f ns while en is low" [expr {1e9 * $time}]]
+        }
+    }
+    set period [settled_period $rising 4]
+    set off [average $times [column $table i(vdd)] [expr {$en_rise - $low_min / 2}] [expr {$en_rise - 50e-9}]]
+    return [dict create \
+        freq_mhz [expr {1e-6 / $period}] \
+        en_start_ns [expr {1e9 * [start_time $rising $en_rise $period]}] \
+        idd_en_low_ua [expr {-1e6 * $off}]]
 }
