@@ -2,7 +2,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_027C_1v80
 
-.PHONY: sim test check pending lock blocks
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+CELLS := $(basename $(notdir $(wildcard layout/ilro_*.tcl)))
+
+.PHONY: sim test check pending lock blocks layout pictures
 
 sim:
 	$(SIGNOFF) sim signoff/ilro.toml lock --corner $(CORNER) --at harmonic=3 --at detune_pct=1
@@ -23,7 +28,7 @@ lock:
 	$(SIGNOFF) lock
 
 # every configuration is run even when one fails; pending is printed either way
-check: test
+check: test layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
@@ -35,3 +40,14 @@ check: test
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# drawn cells: build/gds/CELL.gds from layout/CELL.tcl, then a picture of each in doc/
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+
+pictures: $(CELLS:%=doc/%.png)
+
+doc/%.png: build/gds/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
