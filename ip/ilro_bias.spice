@@ -1,6 +1,6 @@
 * ilro_bias: low-voltage cascode mirror of the 10 uA at iref
-* unit device, 0.625 uA (ICP/16): nfet_01v8 w=1.5 l=6 source, w=0.5 l=1 cascode;
-* pfet_01v8_lvt w=4 l=8 source, w=2 l=1 cascode. every block mirrors in whole units.
+* unit device, 0.625 uA (ICP/16): nfet_01v8 w=0.75 l=6 source, w=0.5 l=1 cascode;
+* pfet_01v8_lvt w=3 l=8 source, w=2 l=1 cascode. every block mirrors in whole units.
 
 .subckt ilro_bias vdd vss iref en nb nc pb pc
 
@@ -10,8 +10,8 @@ xmip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 
 * reference diode, 16 units
 xmrc iref nc x1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
-* l=6 for area: this diode is one half of both pump mirrors
-xmrb x1 nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 nf=16 ad=6.96 as=6.96 pd=57.28 ps=57.28
+* long and low in gm/id: this diode is one half of both pump mirrors
+xmrb x1 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=16 ad=3.48 as=3.48 pd=33.28 ps=33.28
 * metal link from the diode's drain to the mirror gates. a pass gate here carried no dc
 * current and made every operating point need gmin stepping.
 rlink iref nb sky130_fd_pr__res_generic_m1 w=0.14 l=1
@@ -19,27 +19,28 @@ rlink iref nb sky130_fd_pr__res_generic_m1 w=0.14 l=1
 * pmos diode branch, 16 units to keep the source's mismatch down
 xmpnc pb nc x2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
 * 0.5% sigma against the reference diode
-xmpnb x2 nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 nf=16 ad=6.96 as=6.96 pd=57.28 ps=57.28
+xmpnb x2 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=16 ad=3.48 as=3.48 pd=33.28 ps=33.28
 xmppc pb pc x3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16 ad=9.28 as=9.28 pd=65.28 ps=65.28
-* l=8 and 16 um2 a unit for 0.55% sigma against the pump's source
-xmppb x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+* l=8 and 24 um2 a unit for 0.55% sigma against the pump's source
+xmppb x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
 
 * nmos cascode gate: 3 units into a long narrow diode, about 0.2 V above the source's vdsat
-xmncb x4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xmncb x4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=8 nf=3 ad=2.61 as=2.61 pd=19.74 ps=19.74
 xmncc nc pc x4 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74
 xmncd nc nc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * pmos cascode gate: 3 units through a resistor and a unit-density diode, so every pmos source
 * sits at the resistor's drop, about 0.27 V, at every corner
-xmpcb x5 nb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=6 nf=3 ad=1.31 as=1.31 pd=10.74 ps=10.74
+xmpcb x5 nb vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=6 nf=3 ad=0.65 as=0.65 pd=6.24 ps=6.24
 xmpcc pc nc x5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=3 ad=0.44 as=0.44 pd=4.74 ps=4.74
 xrpc vdd x6 vss sky130_fd_pr__res_high_po w=0.35 l=160
 xmpcd pc pc x6 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74
 
 * start-up: the reference cascode takes its gate from the loop through pb, so with nc low no
 * current flows and iref rises to the rail. this device then lifts nc, and it stays off in
-* normal operation where iref sits about 0.3 V below nc
-xmst vdd iref nc vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* normal operation where iref sits about 0.3 V below nc. lvt, so that iref need not charge
+* the large mirror gates far above their operating point before nc lifts
+xmst vdd iref nc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * off state
 xmoffr iref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
