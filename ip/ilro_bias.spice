@@ -1,6 +1,6 @@
 * ilro_bias: low-voltage cascode mirror of the 10 uA at iref
 * unit device, 0.625 uA (ICP/16): nfet_01v8 w=0.75 l=6 source, w=0.5 l=1 cascode;
-* pfet_01v8_lvt w=3 l=8 source, w=2 l=1 cascode. every block mirrors in whole units.
+* pfet_01v8_lvt w=1.5 l=8 source, w=2 l=1 cascode. every block mirrors in whole units.
 
 .subckt ilro_bias vdd vss iref en nb nc pb pc
 
@@ -10,8 +10,13 @@ xmip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 
 * reference diode, 16 units
 xmrc iref nc x1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
-* long and low in gm/id: this diode is one half of both pump mirrors
-xmrb x1 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=16 ad=3.48 as=3.48 pd=33.28 ps=33.28
+* long and low in gm/id: this diode is one half of both pump mirrors. four single fingers of
+* 3 um, the form in which the drawn pump extracts, because the kit scales an nfet_01v8's corner
+* and mismatch shift with the instance's w
+xmrb1 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrb2 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrb3 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrb4 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * metal link from the diode's drain to the mirror gates. a pass gate here carried no dc
 * current and made every operating point need gmin stepping.
 rlink iref nb sky130_fd_pr__res_generic_m1 w=0.14 l=1
@@ -19,13 +24,16 @@ rlink iref nb sky130_fd_pr__res_generic_m1 w=0.14 l=1
 * pmos diode branch, 16 units to keep the source's mismatch down
 xmpnc pb nc x2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
 * 0.5% sigma against the reference diode
-xmpnb x2 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=16 ad=3.48 as=3.48 pd=33.28 ps=33.28
+xmpnb1 x2 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpnb2 x2 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpnb3 x2 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpnb4 x2 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmppc pb pc x3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16 ad=9.28 as=9.28 pd=65.28 ps=65.28
-* l=8 and 24 um2 a unit for 0.55% sigma against the pump's source
-xmppb x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
+* l=8 and 12 um2 a unit for about 0.8% sigma against the pump's source; more area slows start-up
+xmppb x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
 
 * nmos cascode gate: 3 units into a long narrow diode, about 0.2 V above the source's vdsat
-xmncb x4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=8 nf=3 ad=2.61 as=2.61 pd=19.74 ps=19.74
+xmncb x4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=8 nf=3 ad=1.31 as=1.31 pd=10.74 ps=10.74
 xmncc nc pc x4 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74
 xmncd nc nc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 

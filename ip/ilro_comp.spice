@@ -6,9 +6,10 @@
 xmie enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* tails, 8 units each
-xmtn tn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=8 ad=1.16 as=1.16 pd=12.64 ps=12.64
-xmtp tp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+* tails, 8 units each at the unit's w/l on a short channel. the tail current need not match,
+* and the unit's full area on nb and pb would slow the bias start-up
+xmtn tn nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtp tp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * input pairs, kept small for the input capacitance
 xmn1 a inp tn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58

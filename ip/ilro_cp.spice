@@ -6,12 +6,16 @@
 xmie enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* sink, 16 units. l=6 and 4.5 um2 a unit for 0.5% sigma against the reference diode
-xmnb ns nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=16 ad=3.48 as=3.48 pd=33.28 ps=33.28
+* sink, 16 units. l=6 and 4.5 um2 a unit for 0.5% sigma against the reference diode, as four
+* single fingers like the diode's
+xmnb1 ns nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnb2 ns nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnb3 ns nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnb4 ns nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmnc nd nc ns vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
 
-* source, 16 units. l=8 and 24 um2 a unit for 0.55% sigma against the pmos diode
-xmpb ps pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
+* source, 16 units. l=8 and 12 um2 a unit for about 0.8% sigma against the pmos diode
+xmpb ps pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
 xmpc pd pc ps vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16 ad=9.28 as=9.28 pd=65.28 ps=65.28
 
 * steering

@@ -18,25 +18,25 @@ xsnd vdd rp tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xton tail on tsum vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xl0s tsum inj0 l0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xl0c l0 nc l0m vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xl0b l0m nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xl0b l0m nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xl1s tsum inj1 l1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xl1c l1 nc l1m vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xl1b l1m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xl1b l1m nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 nf=2 ad=0.44 as=0.44 pd=4.16 ps=4.16
 xl2s tsum inj2 l2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xl2c l2 nc l2m vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
-xl2b l2m nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
+xl2b l2m nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 nf=4 ad=0.87 as=0.87 pd=8.32 ps=8.32
 
 * source mirror feed, the same binary legs
 xpon pg on psum vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm0s psum inj0 m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm0c m0 nc m0m vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm0b m0m nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm0b m0m nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xm1s psum inj1 m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm1c m1 nc m1m vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xm1b m1m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xm1b m1m nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 nf=2 ad=0.44 as=0.44 pd=4.16 ps=4.16
 xm2s psum inj2 m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm2c m2 nc m2m vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
-xm2b m2m nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
+xm2b m2m nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 nf=4 ad=0.87 as=0.87 pd=8.32 ps=8.32
 
 * source: dc mirror steered into vc while ref is high
 xpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
@@ -68,10 +68,10 @@ xufp h2 rp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 xufq x e3 h2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * four unit sources in series give about a quarter unit
 xtc x nc xm1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtb1 xm1 nb xm2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtb2 xm2 nb xm3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtb3 xm3 nb xm4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtb4 xm4 nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtb1 xm1 nb xm2 vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xtb2 xm2 nb xm3 vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xtb3 xm3 nb xm4 vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xtb4 xm4 nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xcap x vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 * long devices, so the slow input draws little current
 xx1n xn x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -9,10 +9,13 @@ xbias vdd 0 iref en nb nc pb pc ilro_bias
 * 16-unit cascoded copies into the pump's worst drains
 vsnk dsnk 0 {vcp}
 xsc dsnk nc s1 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
-xsb s1 nb 0 0 sky130_fd_pr__nfet_01v8 w=12 l=6 nf=16 ad=3.48 as=3.48 pd=33.28 ps=33.28
+xsb1 s1 nb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsb2 s1 nb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsb3 s1 nb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsb4 s1 nb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 vsrc dsrc 0 {vdd-vcp}
 xpc dsrc pc s2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16 ad=9.28 as=9.28 pd=65.28 ps=65.28
-xpb s2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
+xpb s2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
 
 .control
 op
