@@ -30,7 +30,14 @@ xmpnb3 x2 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=
 xmpnb4 x2 nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmppc pb pc x3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16 ad=9.28 as=9.28 pd=65.28 ps=65.28
 * l=8 and 12 um2 a unit for about 0.8% sigma against the pump's source; more area slows start-up
-xmppb x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+xmppb1 x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmppb2 x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmppb3 x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmppb4 x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmppb5 x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmppb6 x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmppb7 x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmppb8 x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * nmos cascode gate: 3 units into a long narrow diode, about 0.2 V above the source's vdsat
 xmncb x4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=8 nf=3 ad=1.31 as=1.31 pd=10.74 ps=10.74

@@ -1,12 +1,16 @@
 # sizes from ip/ilro_cp.spice, widths as totals over the fingers
-set sink_w 8
-set sink_l 2
+set sink_w 12
+set sink_l 6
+set sink_nf 4
+set sink_cascode_w 8
 set sink_cascode_l 1
-set sink_nf 16
-set source_w 32
-set source_l 2
+set sink_cascode_nf 16
+set source_w 24
+set source_l 8
+set source_nf 8
+set source_cascode_w 32
 set source_cascode_l 1
-set source_nf 16
+set source_cascode_nf 16
 set switch_nw 1
 set switch_nl 0.15
 set switch_pw 1
@@ -166,15 +170,17 @@ set sink_mid [expr {$sink_rail + $channel_pitch}]
 set sink_out [expr {$sink_mid + $channel_pitch}]
 
 # sink cascode row
+set sink_cascode_finger [expr {double($sink_cascode_w) / $sink_cascode_nf}]
 set sink_cascode [place xmnc sky130_fd_pr__nfet_01v8 0 [expr {$sink_out + 0.3 + $ring_margin}] \
-    w $sink_finger l $sink_cascode_l nf $sink_nf guard 1 topc 1 botc 0 viagl 100]
+    w $sink_cascode_finger l $sink_cascode_l nf $sink_cascode_nf guard 1 topc 1 botc 0 viagl 100]
 
 # source mirror and cascode rows, placed high and brought down once the column is known
 set source_finger [expr {double($source_w) / $source_nf}]
 set source_row [place xmpb sky130_fd_pr__pfet_01v8_lvt 0 1000 \
     w $source_finger l $source_l nf [expr {$source_nf + 2}] guard 1 topc 0 botc 1 viagl 100]
+set source_cascode_finger [expr {double($source_cascode_w) / $source_cascode_nf}]
 set source_cascode [place xmpc sky130_fd_pr__pfet_01v8_lvt 0 1000 \
-    w $source_finger l $source_cascode_l nf $source_nf guard 1 topc 1 botc 0 viagl 100]
+    w $source_cascode_finger l $source_cascode_l nf $source_cascode_nf guard 1 topc 1 botc 0 viagl 100]
 
 # switch column, nmos: sink switches centred on the sink output, then hold and enable
 set column_x [expr {max([lindex $sink_row 2], [lindex $sink_cascode 2], [lindex $source_row 2], [lindex $source_cascode 2]) \
@@ -226,20 +232,21 @@ rect nwell [lindex $source_row 0] [expr {min([lindex $source_row 1], [lindex $sw
 
 # sink stack wiring
 set nb_y [mirror_wires $sink_row $sink_finger $sink_l $sink_nf $sink_rail $sink_mid]
-set nc_y [cascode_wires $sink_cascode $sink_finger $sink_cascode_l $sink_nf $sink_mid $sink_out]
-set mid_left [expr {min([strip_x $sink_row $sink_l [expr {$sink_nf + 2}] 2], [strip_x $sink_cascode $sink_cascode_l $sink_nf 0])}]
+set nc_y [cascode_wires $sink_cascode $sink_cascode_finger $sink_cascode_l $sink_cascode_nf $sink_mid $sink_out]
+set mid_left [expr {min([strip_x $sink_row $sink_l [expr {$sink_nf + 2}] 2], \
+    [strip_x $sink_cascode $sink_cascode_l $sink_cascode_nf 0])}]
 set mid_right [expr {max([strip_x $sink_row $sink_l [expr {$sink_nf + 2}] $sink_nf], \
-    [strip_x $sink_cascode $sink_cascode_l $sink_nf $sink_nf])}]
+    [strip_x $sink_cascode $sink_cascode_l $sink_cascode_nf $sink_cascode_nf])}]
 hwire metal1 $sink_mid $mid_left $mid_right 0.3
 hwire metal2 $sink_rail $spine_x [strip_x $sink_row $sink_l [expr {$sink_nf + 2}] [expr {$sink_nf + 2}]] 0.3
 
 # source stack wiring
 set pb_y [mirror_wires $source_row $source_finger $source_l $source_nf $source_rail $source_mid]
-set pc_y [cascode_wires $source_cascode $source_finger $source_cascode_l $source_nf $source_mid $source_out]
+set pc_y [cascode_wires $source_cascode $source_cascode_finger $source_cascode_l $source_cascode_nf $source_mid $source_out]
 set mid_left [expr {min([strip_x $source_row $source_l [expr {$source_nf + 2}] 2], \
-    [strip_x $source_cascode $source_cascode_l $source_nf 0])}]
+    [strip_x $source_cascode $source_cascode_l $source_cascode_nf 0])}]
 set mid_right [expr {max([strip_x $source_row $source_l [expr {$source_nf + 2}] $source_nf], \
-    [strip_x $source_cascode $source_cascode_l $source_nf $source_nf])}]
+    [strip_x $source_cascode $source_cascode_l $source_cascode_nf $source_cascode_nf])}]
 hwire metal1 $source_mid $mid_left $mid_right 0.3
 hwire metal2 $source_rail $spine_x [strip_x $source_row $source_l [expr {$source_nf + 2}] [expr {$source_nf + 2}]] 0.3
 
@@ -250,8 +257,8 @@ foreach row [list $sink_row $source_row] l [list $sink_l $source_l] nf [list $si
     via via1 $x $gy wide
     hwire metal2 $gy $x $gate_end 0.3
 }
-hwire metal1 $nc_y [gate_x $sink_cascode $sink_cascode_l $sink_nf [expr {$sink_nf - 1}]] $gate_end 0.23
-hwire metal1 $pc_y [gate_x $source_cascode $source_cascode_l $source_nf [expr {$source_nf - 1}]] $gate_end 0.23
+hwire metal1 $nc_y [gate_x $sink_cascode $sink_cascode_l $sink_cascode_nf [expr {$sink_cascode_nf - 1}]] $gate_end 0.23
+hwire metal1 $pc_y [gate_x $source_cascode $source_cascode_l $source_cascode_nf [expr {$source_cascode_nf - 1}]] $gate_end 0.23
 
 # rings of the stacks to the spines
 vwire metal2 $spine_x $vss_y [centre_y $sink_cascode] 0.4
@@ -274,12 +281,12 @@ foreach device [list $hold $enable_n $enable_p] l [list $hold_l $enable_l $enabl
 
 # pump outputs to the switches
 set x [strip_x $switch_n $switch_nl 1 0]
-hwire metal2 $sink_out [strip_x $sink_cascode $sink_cascode_l $sink_nf 1] $x 0.26
+hwire metal2 $sink_out [strip_x $sink_cascode $sink_cascode_l $sink_cascode_nf 1] $x 0.26
 vwire metal2 $x $sink_out [diff_y $dump_n both] 0.26
 via via1 $x $sink_out
 via via1 $x [diff_y $dump_n both]
 set x [strip_x $switch_p $switch_pl 1 0]
-hwire metal2 $source_out [strip_x $source_cascode $source_cascode_l $source_nf 1] $x 0.26
+hwire metal2 $source_out [strip_x $source_cascode $source_cascode_l $source_cascode_nf 1] $x 0.26
 vwire metal2 $x $source_out [diff_y $dump_p both] 0.26
 via via1 $x $source_out
 via via1 $x [diff_y $dump_p both]
