@@ -10,13 +10,15 @@ xmip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xmtn tn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=8 ad=1.16 as=1.16 pd=12.64 ps=12.64
 xmtp tp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
 
-* input pairs, kept small for the input capacitance
-xmn1 a inp tn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmn2 b inm tn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmp1 c inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp2 d inm tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pairs, two fingers each for the common-centroid quad. the pmos pair has 4x its
+* first-cut area for trip sigma; more nmos area kicks the vhi tap and adds loop delay
+xmn1 a inp tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xmn2 b inm tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xmp1 c inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xmp2 d inm tp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
-* pmos pair folded onto the nmos pair's loads, a carries i(mn1) + i(mp2)
+* pmos pair folded onto the nmos pair's loads, a carries i(mn1) + i(mp2). the loads and
+* mirrors below set about half the trip sigma but stay at l=1, because longer ones add loop delay
 xmnc c c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.14 as=0.14 pd=1.58 ps=1.58
 xmnd d d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.14 as=0.14 pd=1.58 ps=1.58
 xmna a d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.14 as=0.14 pd=1.58 ps=1.58

@@ -1,5 +1,8 @@
 ilro_comp delay on a 10 mV/ns ramp of vc, with the latch as load
-.param trise = {30n + (2*vdd/3 + 0.06)*100n}
+* the ramp waits 380 ns after en for the ladder taps to settle from vdd (tau about 40 ns),
+* and overshoots by 150 mV because the comparator inputs slow it below 10 mV/ns
+.param tstart = 400n
+.param trise = {tstart + (2*vdd/3 + 0.15)*100n}
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 iref vdd iref 10u
@@ -10,7 +13,7 @@ xladder vdd 0 en vhi vlo ilro_ladder
 * vc: 10 uA into 1 pF, up past vhi, then down past vlo
 cvc vc 0 1p
 rvc vc 0 1g
-ivc 0 vc pwl(0 0 30n 0 30.01n 10u {trise} 10u {trise+0.01n} -10u 400n -10u)
+ivc 0 vc pwl(0 0 {tstart} 0 {tstart+0.01n} 10u {trise} 10u {trise+0.01n} -10u {tstart+400n} -10u)
 
 xhi vdd 0 en vc vhi outh nb pb ilro_comp
 xlo vdd 0 en vlo vc outl nb pb ilro_comp
@@ -27,7 +30,7 @@ cout clkout 0 5f
 
 .control
 save v(vdd) v(vc) v(vhi) v(vlo) v(outh) v(outl) v(up) v(dn)
-tran 10p 260n 0 20p
+tran 10p 660n 0 20p
 let half = v(vdd)[0]/2
 set half = $&half
 
@@ -38,17 +41,17 @@ let off = max(off_hi, off_lo)*1000
 echo "off_out_mv = $&off"
 
 * vc rising through vlo and vhi
-meas tran cross_lo_up when v(vc)=v(vlo) rise=1 td=35n > /dev/null
-meas tran out_lo_fall when v(outl)=$half fall=1 td=35n > /dev/null
-meas tran cross_hi_up when v(vc)=v(vhi) rise=1 td=35n > /dev/null
-meas tran out_hi_rise when v(outh)=$half rise=1 td=35n > /dev/null
-meas tran up_fall when v(up)=$half fall=1 td=35n > /dev/null
-meas tran dn_rise when v(dn)=$half rise=1 td=35n > /dev/null
+meas tran cross_lo_up when v(vc)=v(vlo) rise=1 td=405n > /dev/null
+meas tran out_lo_fall when v(outl)=$half fall=1 td=405n > /dev/null
+meas tran cross_hi_up when v(vc)=v(vhi) rise=1 td=405n > /dev/null
+meas tran out_hi_rise when v(outh)=$half rise=1 td=405n > /dev/null
+meas tran up_fall when v(up)=$half fall=1 td=405n > /dev/null
+meas tran dn_rise when v(dn)=$half rise=1 td=405n > /dev/null
 
 * vc falling through vhi and vlo
-meas tran cross_hi_down when v(vc)=v(vhi) fall=1 td=35n > /dev/null
-meas tran out_hi_fall when v(outh)=$half fall=1 td=35n > /dev/null
-meas tran cross_lo_down when v(vc)=v(vlo) fall=1 td=35n > /dev/null
+meas tran cross_hi_down when v(vc)=v(vhi) fall=1 td=405n > /dev/null
+meas tran out_hi_fall when v(outh)=$half fall=1 td=405n > /dev/null
+meas tran cross_lo_down when v(vc)=v(vlo) fall=1 td=405n > /dev/null
 meas tran out_lo_rise when v(outl)=$half rise=1 td=cross_lo_down > /dev/null
 meas tran up_rise when v(up)=$half rise=1 td=cross_lo_down > /dev/null
 meas tran dn_fall when v(dn)=$half fall=1 td=cross_lo_down > /dev/null

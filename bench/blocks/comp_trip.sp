@@ -31,12 +31,18 @@ echo "ladder_ua = $&iladder"
 echo "tap_spacing_pct = $&spacing"
 echo "tap_middle_mv = $&middle"
 
-* comp_hi, vc around vhi
-let start = $vh - 0.01
-let stop = $vh + 0.01
+* comp_hi, vc around vhi. a trip outside the coarse sweep ends the run with an error
+* rather than leaving a stale measure; the quiet current is read 10 mV either side of the tap
+let start = $vh - 0.06
+let stop = $vh + 0.06
 dc vch $&start $&stop 0.5m
+let crossed = (v(outh)[0] - $half)*(v(outh)[240] - $half) lt 0
+if crossed = 0
+  echo "comp_hi does not trip within 60 mV of vhi"
+  quit 1
+end
 meas dc vtrip_hi when v(outh)=$half > /dev/null
-let iquiet = max(-i(vddh)[0], -i(vddh)[40])*1e6
+let iquiet = max(-i(vddh)[100], -i(vddh)[140])*1e6
 set iquiet = $&iquiet
 let start = vtrip_hi - 0.5m
 let stop = vtrip_hi + 0.5m
@@ -51,11 +57,16 @@ set vth = $&vtrip_hi
 alter vch dc = $vl
 
 * comp_lo, vc around vlo
-let start = $vl - 0.01
-let stop = $vl + 0.01
+let start = $vl - 0.06
+let stop = $vl + 0.06
 dc vcl $&start $&stop 0.5m
+let crossed = (v(outl)[0] - $half)*(v(outl)[240] - $half) lt 0
+if crossed = 0
+  echo "comp_lo does not trip within 60 mV of vlo"
+  quit 1
+end
 meas dc vtrip_lo when v(outl)=$half > /dev/null
-let iquiet = max(-i(vddo)[0], -i(vddo)[40])*1e6
+let iquiet = max(-i(vddo)[100], -i(vddo)[140])*1e6
 set iquiet = $&iquiet
 let start = vtrip_lo - 0.5m
 let stop = vtrip_lo + 0.5m
