@@ -3,7 +3,7 @@ ilro lock to a reference at harmonic times the free-running frequency
 
 .param harmonic=3 detune_pct=1
 .param ffree=8e6 tinj=1
-.param tramp=100n tfree=1u
+.param tramp=100n tfree=1.4u
 .param fref={harmonic*ffree*(1+detune_pct/100)}
 
 * supplies, ramped together; vbench feeds the bench's own cells and reference
@@ -45,8 +45,9 @@ rdetune detune_node 0 1meg
 set wr_singlescale
 set wr_vecnames
 
-* injection enable, tramp + tfree
-set enable = 1.1e-6
+* injection enable, tramp + tfree. the bias takes about 600 ns to start, so 1.4 us leaves the
+* post five settled free periods before the enable
+set enable = 1.5e-6
 
 * first pass, free
 save v(clk) v(vdd) v(harmonic_node) v(detune_node)

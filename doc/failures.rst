@@ -103,3 +103,80 @@ Transconductor leak after en fell
 When en fell, nb and nc pulled the floating leg nodes of ilro_inj to
 -0.32 V, and the tail switch then drew up to 3.6 nA out of vc. A switch that
 holds the legs' common node at vss while the cell is off fixed it (0.001 nA).
+
+Frequency spread from small mirrors
+-----------------------------------
+
+Sixteen mismatch samples of the free-running oscillator at tt gave a
+frequency sigma of 2.6% of f, against 1.5%. In the pump the source sigma was
+2.66% and the sink sigma 1.56% (cp bench, 16 samples at tt), because the
+mirror halves ran at a high gm/Id on 1 um2 a unit. The mirror halves of the
+pump and of the bias diodes that feed it now use a unit of nfet_01v8
+w=0.75 l=6 and pfet_01v8_lvt w=1.5 l=8, which brought the source sigma to
+0.46% and the sink sigma to 0.49%. The unit's copies in ilro_inj follow it,
+and the comparator tails are short copies at the unit's w/l, because the
+unit's full area on nb and pb slows the start-up.
+
+Narrow fingers simulated apart from their schematic
+---------------------------------------------------
+
+The first extracted pump gave a sink of 8.97 uA at ss and 11.03 uA at ff,
+against 10.04 uA and 10.07 uA on the schematic (ilro_core cp bench). The kit
+scales an nfet_01v8's threshold shift for the corner and for mismatch by
+(0.035 x 7/w + 0.965), with w taken from the instance. The schematic's
+w=8 nf=16 device got a factor of 1.0 while the 16 drawn fingers of 0.5 um,
+which Magic extracts as 16 devices, got 1.45. The nfet_01v8 mirror halves of
+the pump and of the bias are now written as single fingers of 3 um, in the
+form in which they extract, and so are the pmos halves. The extracted sink
+is then 10.02 uA at ss against 10.04 uA on the schematic.
+
+Start-up slowed by mirror area
+------------------------------
+
+The first resize of the mirrors (nfet w=24 l=6 and pfet w=64 l=8 per 16
+units) took the start-up from the supply ramp to 938 ns at ss and 1010 ns at
+the slow crossing, because iref and then the pmos diode branch charge every
+gate on nb and pb with 10 uA. Half that area, an lvt start-up device and
+comparator tails at a small area brought it to about 600 ns at every corner.
+
+Comparator bench sweeps
+-----------------------
+
+Under mismatch 11 of 16 trip-point runs failed with a syntax error, because
+the coarse sweep of 10 mV either side of the tap missed trips further out and
+the fine sweep then had no centre. The coarse sweep covers 60 mV and a missed
+trip fails the run by name. The delay bench started its ramp while the
+ladder taps were still settling from the supply ramp (a 40 ns time
+constant), which put 20 mV of error on the crossing and read 2.17 ns where
+2.91 ns is right, and its 60 mV overshoot was too small once the larger
+input pairs slowed the ramp. The ramp now starts at 400 ns and overshoots by
+150 mV. In ngspice's control language ``<`` inside ``let`` is read as a
+redirection, so the bench compares with ``lt``.
+
+Tap kick from larger input pairs
+--------------------------------
+
+Larger input pairs couple charge into the tap as their tail follows vc. vhi
+moved by about 3 mV during the ramp, which added about 0.3 ns of loop delay
+at vhi. This limits the pairs' area as much as their input capacitance does.
+
+Pump and capacitor layout
+-------------------------
+
+Magic moved port labels to space where the metal lay only in a subcell, so a
+small pad of metal is painted in the top cell under each label. Square
+0.26 um vias broke the 0.085 um enclosure rules (via.5a, m2.5), so the vias
+are 0.26 by 0.32 um, tall on the device strips and wide on the gate rows.
+Metal2 wires of 0.3 um next to via2 pads broke the 0.14 um spacing and are
+0.26 um wide. The lone gate contacts of the small devices were under the
+minimum metal1 area and carry short metal1 pads. One nwell over the whole
+pmos region replaced a well a device, whose notches were under 1.27 um.
+
+Extracted capacitance of the timing capacitor
+---------------------------------------------
+
+The extracted ilro_cap read 990 fF against 946 fF on the schematic, because
+Magic adds the metal4 over the bottom plate (41.6 fF for a 21.6 um square)
+beside the MIM device, although the capm top plate, on the same net as the
+metal4, lies between them. The frequency rows are judged on the extracted
+netlist, so the square was sized on it (20.6 um, 901 fF extracted).
