@@ -1,7 +1,7 @@
 # sizes from ip/ilro_cp.spice, widths as totals over the fingers
 set sink_w 12
 set sink_l 6
-set sink_nf 4
+set sink_nf 16
 set sink_cascode_w 8
 set sink_cascode_l 1
 set sink_cascode_nf 16
