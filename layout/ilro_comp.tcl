@@ -37,11 +37,12 @@ set inverter2_pw 1.68
 set inverter_l 0.15
 
 # floorplan
-set track_pitch 0.5
+set track_pitch 0.8
 set track_margin 0.4
+set track_width 0.26
+set riser_width 0.4
 set trunk_pitch 0.8
 set trunk_gap 1.0
-set track_width 0.34
 set device_gap 0.6
 
 # generator geometry: finger pitch beyond l, gate contact row beyond the diffusion edge, the
@@ -76,16 +77,17 @@ proc vwire {layer x y0 y1 width} {
     rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
 }
 proc via {type x y} {
-    # each cut sized so that both metals reach 0.085 um past it in one direction
+    # each cut sized so that both metals reach 0.085 um past it along the track
     switch $type {
-        via1 {set size {0.26 0.32}}
+        via1 {set size {0.32 0.26}}
         via2 {set size {0.37 0.33}}
     }
     lassign $size width height
     rect $type [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 proc port {name layer x y} {
-    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    set half [expr {$::track_width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     label $name c $layer
 }
 
@@ -107,73 +109,129 @@ proc gate_y {bbox contacts w} {
     return [expr {[diff_y $bbox $contacts] + $sign * ($w / 2.0 + $::gate_row)}]
 }
 
+# the same positions by device name
+proc pin_x {name k} {
+    lassign $::device($name) bbox w l nf
+    return [strip_x $bbox $l $nf $k]
+}
+proc gate_pin_x {name} {
+    lassign $::device($name) bbox w l nf
+    return [gate_x $bbox $l $nf [expr {$nf / 2}]]
+}
+
 # rows: matched devices abut left to right and share the sides of their guard rings. the devices
 # set aside get rings of their own, because two rings of unequal height that share a side put
-# their contacts too close. every device of a row has its gate contacts on the row's gate side,
-# and its strips leave by the other side.
+# their contacts too close. a row's devices have their gate contacts on the row's gate side
+# unless set aside with the other side named.
 proc row {number y gates} {
     set ::row_number $number
     set ::row_y $y
     set ::row_x 0
     set ::row_gates $gates
+    set ::row_names($number) {}
 }
-proc put {name device w l nf args} {
-    set gates $::row_gates
+proc put {name device w l nf {gates ""} args} {
+    if {$gates eq ""} {
+        set gates $::row_gates
+    }
     box ${::row_x}um ${::row_y}um ${::row_x}um ${::row_y}um
     magic::gencell sky130::sky130_fd_pr__$device $name w [expr {double($w) / $nf}] l $l nf $nf guard 1 \
         topc [expr {$gates eq "top"}] botc [expr {$gates eq "bottom"}] {*}$args
     set bbox [bounds $name]
     set ::device($name) [list $bbox [expr {double($w) / $nf}] $l $nf $gates $::row_number]
-    lappend ::row_boxes($::row_number) $bbox
+    lappend ::row_names($::row_number) $name
     set ::row_x [expr {[lindex $bbox 2] - $::ring_margin}]
 }
-proc aside {name device w l} {
+proc aside {name device w l {gates ""}} {
     set ::row_x [expr {$::row_x + 2 * $::ring_margin + $::device_gap}]
-    put $name $device $w $l 1 viagl 100
+    put $name $device $w $l 1 $gates viagl 100
+}
+proc row_boxes {number} {
+    return [lmap name $::row_names($number) {lindex $::device($name) 0}]
 }
 proc row_top {number} {
-    return [tcl::mathfunc::max {*}[lmap bbox $::row_boxes($number) {lindex $bbox 3}]]
+    return [tcl::mathfunc::max {*}[lmap bbox [row_boxes $number] {lindex $bbox 3}]]
 }
 
-# channels: channel k runs between rows k and k + 1, with tracks for the strips or gates of
-# the row below, then for the row above, so that wires from the two rows never meet in metal1
-proc channel {number bottom lower upper} {
-    set y [expr {$bottom + $::track_margin}]
-    foreach side {lower upper} nets [list $lower $upper] {
-        foreach net $nets {
-            set ::track($number,$side,$net) $y
-            set y [expr {$y + $::track_pitch}]
+# a row moves sideways until its matched devices, first to last, sit on the cell's centre line,
+# so that the nets shared between rows rise straight
+proc centre {first last} {
+    set dx [expr {-([lindex $::device($first) 0 0] + [lindex $::device($last) 0 2]) / 2.0}]
+    set dx [expr {round($dx / 0.005) * 0.005}]
+    foreach name $::row_names($::row_number) {
+        select cell $name
+        if {$dx < 0} {
+            move w [expr {-$dx}]um
+        } else {
+            move e ${dx}um
         }
+        select clear
+        lset ::device($name) 0 [bounds $name]
+    }
+}
+
+# channels: channel k runs between rows k and k + 1, one track a net from the bottom up, "-"
+# leaving a track empty. pins come down from the row above and up from the row below, so the
+# nets of the row below alone go lowest and those of the row above alone highest.
+proc channel {number bottom nets} {
+    set y [expr {$bottom + $::track_margin}]
+    foreach net $nets {
+        if {$net ne "-"} {
+            set ::track($number,$net) $y
+        }
+        set y [expr {$y + $::track_pitch}]
     }
     return [expr {$y - $::track_pitch + $::track_margin + $::ring_margin}]
 }
-proc to_track {number side net x from} {
-    set y $::track($number,$side,$net)
+proc to_track {number net x from} {
+    set y $::track($number,$net)
     vwire metal1 $x $from $y 0.23
-    via via1 $x $y
-    lappend ::pins($number,$side,$net) $x
+    lappend ::pins($number,$net) $x
 }
 
-# strips alternate between the left and right nets from the left, and the gates meet on a bar
-proc connect {name left right gate} {
+# channels of a device's strips and of its gates
+proc strip_channel {name} {
     lassign $::device($name) bbox w l nf gates number
-    if {$gates eq "top"} {
-        set strips [list [expr {$number - 1}] upper]
-        set gate_channel [list $number lower]
-        set edge [expr {[diff_y $bbox top] - $w / 2.0}]
-    } else {
-        set strips [list $number lower]
-        set gate_channel [list [expr {$number - 1}] upper]
-        set edge [expr {[diff_y $bbox bottom] + $w / 2.0}]
-    }
+    return [expr {$gates eq "top" ? $number - 1 : $number}]
+}
+proc gate_channel {name} {
+    lassign $::device($name) bbox w l nf gates number
+    return [expr {$gates eq "top" ? $number : $number - 1}]
+}
+
+# strips alternate between the left and right nets from the left, and the gates meet on a bar.
+# a strip with no net is strapped to the gate instead
+proc connect {name left right gate} {
+    lassign $::device($name) bbox w l nf gates
+    set edge [expr {[diff_y $bbox $gates] + ($gates eq "top" ? -1 : 1) * $w / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
-        to_track {*}$strips [expr {$k % 2 ? $right : $left}] [strip_x $bbox $l $nf $k] $edge
+        set net [expr {$k % 2 ? $right : $left}]
+        if {$net ne ""} {
+            to_track [strip_channel $name] $net [strip_x $bbox $l $nf $k] $edge
+        }
     }
     set gy [gate_y $bbox $gates $w]
     hwire metal1 $gy [gate_x $bbox $l $nf 0] [gate_x $bbox $l $nf [expr {$nf - 1}]] 0.23
     if {$gate ne ""} {
-        to_track {*}$gate_channel $gate [gate_x $bbox $l $nf [expr {$nf / 2}]] $gy
+        to_track [gate_channel $name] $gate [gate_pin_x $name] $gy
     }
+}
+
+# one metal1 bar over the gate contacts of neighbouring devices, on the gate row they share
+proc bar {first last} {
+    lassign $::device($first) bbox w l nf gates
+    set gy [gate_y $bbox $gates $w]
+    lassign $::device($last) bbox_last w_last l_last nf_last
+    hwire metal1 $gy [gate_x $bbox $l $nf 0] [gate_x $bbox_last $l_last $nf_last [expr {$nf_last - 1}]] 0.23
+}
+
+# a diode: strip k taken round the diffusion's gate side to the nearest gate contact
+proc strap {name k} {
+    lassign $::device($name) bbox w l nf gates
+    set x [strip_x $bbox $l $nf $k]
+    set gy [gate_y $bbox $gates $w]
+    vwire metal1 $x [diff_y $bbox $gates] $gy 0.23
+    hwire metal1 $gy $x [gate_x $bbox $l $nf [expr {min($k, $nf - 1)}]] 0.23
 }
 
 # a dummy is one plate of metal1 over its gate contact and both strips, taken to the rail
@@ -188,123 +246,125 @@ proc dummy {name rail} {
 
 # a ring, through the metal1 on the left side of its first device
 proc ring_tie {name rail} {
-    lassign $::device($name) bbox w l nf gates number
+    lassign $::device($name) bbox
     set x [expr {[lindex $bbox 0] + $::ring_margin}]
-    set y [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
-    if {$gates eq "top"} {
-        to_track [expr {$number - 1}] upper $rail $x $y
-    } else {
-        to_track $number lower $rail $x $y
-    }
+    to_track [strip_channel $name] $rail $x [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
 }
 
 # channel 0
-set y [channel 0 0 {} {vss x y}]
+set y [channel 0 0 {inp inm pb}]
 
-# row 1: nmos gain mirror, x y x between dummies, off switch beside it
-set gain_nfinger [expr {double($gain_nxw) / $gain_nxnf}]
-row 1 $y top
-put xmd1l nfet_01v8 $gain_nfinger $gain_nl 1 viagl 100
-put xmnx_a nfet_01v8 [expr {$gain_nxw / 2.0}] $gain_nl [expr {$gain_nxnf / 2}]
-put xmny nfet_01v8 $gain_nyw $gain_nl $gain_nynf
-put xmnx_b nfet_01v8 [expr {$gain_nxw / 2.0}] $gain_nl [expr {$gain_nxnf / 2}]
-put xmd1r nfet_01v8 $gain_nfinger $gain_nl 1
-aside xmoff nfet_01v8 $off_w $off_l
+# row 1: pmos pair as the quad 1 2 2 1 between dummies, tail beside it
+set pair_pfinger [expr {double($pair_pw) / $pair_pnf}]
+row 1 $y bottom
+put xmd1l pfet_01v8_lvt $pair_pfinger $pair_pl 1 "" viagl 100
+put xmp1_a pfet_01v8_lvt [expr {$pair_pw / 2.0}] $pair_pl [expr {$pair_pnf / 2}]
+put xmp2_a pfet_01v8_lvt [expr {$pair_pw / 2.0}] $pair_pl [expr {$pair_pnf / 2}]
+put xmp2_b pfet_01v8_lvt [expr {$pair_pw / 2.0}] $pair_pl [expr {$pair_pnf / 2}]
+put xmp1_b pfet_01v8_lvt [expr {$pair_pw / 2.0}] $pair_pl [expr {$pair_pnf / 2}]
+put xmd1r pfet_01v8_lvt $pair_pfinger $pair_pl 1
+aside xmtp pfet_01v8_lvt $tail_pw $tail_pl
+centre xmd1l xmd1r
 
-set y [channel 1 [row_top 1] {y enb} {d c en x xb}]
+set y [channel 1 [row_top 1] {tp c vdd d}]
 
-# row 2: nmos loads, a c d b between dummies, enable and output inverters beside them
+# row 2: nmos loads, a d c b between dummies, each mirror's diode beside the device it drives
 row 2 $y bottom
-put xmd2l nfet_01v8 $load_nw $load_nl 1 viagl 100
+put xmd2l nfet_01v8 $load_nw $load_nl 1 "" viagl 100
 put xmna nfet_01v8 $load_nw $load_nl $load_nnf
-put xmnc nfet_01v8 $load_nw $load_nl $load_nnf
 put xmnd nfet_01v8 $load_nw $load_nl $load_nnf
+put xmnc nfet_01v8 $load_nw $load_nl $load_nnf
 put xmnb nfet_01v8 $load_nw $load_nl $load_nnf
 put xmd2r nfet_01v8 $load_nw $load_nl 1
-aside xmie nfet_01v8 $enable_nw $enable_l
-aside xmi1n nfet_01v8 $inverter1_nw $inverter_l
-aside xmi2n nfet_01v8 $inverter2_nw $inverter_l
+centre xmd2l xmd2r
 
-set y [channel 2 [row_top 2] {vss a c d b enb xb out} {a tn b vss}]
+set y [channel 2 [row_top 2] {b vss a tn}]
 
 # row 3: nmos pair as the quad 1 2 2 1 between dummies, tail beside it
 set pair_nfinger [expr {double($pair_nw) / $pair_nnf}]
 row 3 $y top
-put xmd3l nfet_01v8_lvt $pair_nfinger $pair_nl 1 viagl 100
+put xmd3l nfet_01v8_lvt $pair_nfinger $pair_nl 1 "" viagl 100
 put xmn1_a nfet_01v8_lvt [expr {$pair_nw / 2.0}] $pair_nl [expr {$pair_nnf / 2}]
 put xmn2_a nfet_01v8_lvt [expr {$pair_nw / 2.0}] $pair_nl [expr {$pair_nnf / 2}]
 put xmn2_b nfet_01v8_lvt [expr {$pair_nw / 2.0}] $pair_nl [expr {$pair_nnf / 2}]
 put xmn1_b nfet_01v8_lvt [expr {$pair_nw / 2.0}] $pair_nl [expr {$pair_nnf / 2}]
 put xmd3r nfet_01v8_lvt $pair_nfinger $pair_nl 1
 aside xmtn nfet_01v8 $tail_nw $tail_nl
+centre xmd3l xmd3r
 
-set y [channel 3 [row_top 3] {nb inp inm} {inm inp pb}]
+set y [channel 3 [row_top 3] {inp inm nb vdd}]
 
-# row 4: pmos pair as the quad 1 2 2 1 between dummies, tail beside it
-set pair_pfinger [expr {double($pair_pw) / $pair_pnf}]
-row 4 $y bottom
-put xmd4l pfet_01v8_lvt $pair_pfinger $pair_pl 1 viagl 100
-put xmp1_a pfet_01v8_lvt [expr {$pair_pw / 2.0}] $pair_pl [expr {$pair_pnf / 2}]
-put xmp2_a pfet_01v8_lvt [expr {$pair_pw / 2.0}] $pair_pl [expr {$pair_pnf / 2}]
-put xmp2_b pfet_01v8_lvt [expr {$pair_pw / 2.0}] $pair_pl [expr {$pair_pnf / 2}]
-put xmp1_b pfet_01v8_lvt [expr {$pair_pw / 2.0}] $pair_pl [expr {$pair_pnf / 2}]
-put xmd4r pfet_01v8_lvt $pair_pfinger $pair_pl 1
-aside xmtp pfet_01v8_lvt $tail_pw $tail_pl
-
-set y [channel 4 [row_top 4] {c tp d vdd} {a b vdd enb xb out}]
-
-# row 5: pmos loads, a b between dummies, enable and output inverters beside them
-row 5 $y top
-put xmd5l pfet_01v8_lvt $load_pw $load_pl 1 viagl 100
+# row 4: pmos loads, a b between dummies
+row 4 $y top
+put xmd4l pfet_01v8_lvt $load_pw $load_pl 1 "" viagl 100
 put xmpa pfet_01v8_lvt $load_pw $load_pl $load_pnf
 put xmpb pfet_01v8_lvt $load_pw $load_pl $load_pnf
-put xmd5r pfet_01v8_lvt $load_pw $load_pl 1
-aside xmip pfet_01v8 $enable_pw $enable_l
-aside xmi1p pfet_01v8 $inverter1_pw $inverter_l
-aside xmi2p pfet_01v8 $inverter2_pw $inverter_l
+put xmd4r pfet_01v8_lvt $load_pw $load_pl 1
+centre xmd4l xmd4r
 
-set y [channel 5 [row_top 5] {a b en x xb} {a b}]
+set y [channel 4 [row_top 4] {a b vdd xb en}]
 
-# row 6: pmos gain mirror, x y x between dummies
+# row 5: pmos gain mirror, x y x between dummies, enable and output inverters beside it
 set gain_pfinger [expr {double($gain_pxw) / $gain_pxnf}]
-row 6 $y bottom
-put xmd6l pfet_01v8_lvt $gain_pfinger $gain_pl 1 viagl 100
+row 5 $y bottom
+put xmd5l pfet_01v8_lvt $gain_pfinger $gain_pl 1 "" viagl 100
 put xmpx_a pfet_01v8_lvt [expr {$gain_pxw / 2.0}] $gain_pl [expr {$gain_pxnf / 2}]
 put xmpy pfet_01v8_lvt $gain_pyw $gain_pl $gain_pynf
 put xmpx_b pfet_01v8_lvt [expr {$gain_pxw / 2.0}] $gain_pl [expr {$gain_pxnf / 2}]
-put xmd6r pfet_01v8_lvt $gain_pfinger $gain_pl 1
+put xmd5r pfet_01v8_lvt $gain_pfinger $gain_pl 1
+aside xmi1p pfet_01v8 $inverter1_pw $inverter_l top
+aside xmi2p pfet_01v8 $inverter2_pw $inverter_l
+aside xmip pfet_01v8 $enable_pw $enable_l
+centre xmd5l xmd5r
 
-channel 6 [row_top 6] {vdd x y} {}
+set y [channel 5 [row_top 5] {vdd out enb y - x vss}]
 
-# one nwell over the pmos rows and their channels
-set pmos_boxes [concat $row_boxes(4) $row_boxes(5) $row_boxes(6)]
-rect nwell [tcl::mathfunc::min {*}[lmap bbox $pmos_boxes {lindex $bbox 0}]] [lindex [lindex $row_boxes(4) 0] 1] \
-    [tcl::mathfunc::max {*}[lmap bbox $pmos_boxes {lindex $bbox 2}]] [row_top 6]
+# row 6: nmos gain mirror, x y x between dummies, off switch, inverters and enable beside it
+set gain_nfinger [expr {double($gain_nxw) / $gain_nxnf}]
+row 6 $y top
+put xmd6l nfet_01v8 $gain_nfinger $gain_nl 1 "" viagl 100
+put xmnx_a nfet_01v8 [expr {$gain_nxw / 2.0}] $gain_nl [expr {$gain_nxnf / 2}]
+put xmny nfet_01v8 $gain_nyw $gain_nl $gain_nynf
+put xmnx_b nfet_01v8 [expr {$gain_nxw / 2.0}] $gain_nl [expr {$gain_nxnf / 2}]
+put xmd6r nfet_01v8 $gain_nfinger $gain_nl 1
+aside xmoff nfet_01v8 $off_w $off_l
+aside xmi1n nfet_01v8 $inverter1_nw $inverter_l bottom
+aside xmi2n nfet_01v8 $inverter2_nw $inverter_l
+aside xmie nfet_01v8 $enable_nw $enable_l
+centre xmd6l xmd6r
+
+channel 6 [row_top 6] {vss xb enb en}
+
+# one nwell over each group of pmos rows
+foreach rows {{1} {4 5}} {
+    set boxes [concat {*}[lmap number $rows {row_boxes $number}]]
+    rect nwell [tcl::mathfunc::min {*}[lmap bbox $boxes {lindex $bbox 0}]] [tcl::mathfunc::min {*}[lmap bbox $boxes {lindex $bbox 1}]] \
+        [tcl::mathfunc::max {*}[lmap bbox $boxes {lindex $bbox 2}]] [tcl::mathfunc::max {*}[lmap bbox $boxes {lindex $bbox 3}]]
+}
 
 # row 1 wiring
-dummy xmd1l vss
-ring_tie xmd1l vss
-connect xmnx_a vss x y
-connect xmny vss y y
-connect xmnx_b x vss y
-dummy xmd1r vss
-ring_tie xmoff vss
-connect xmoff x vss enb
+dummy xmd1l vdd
+ring_tie xmd1l vdd
+connect xmp1_a c tp inp
+connect xmp2_a tp d inm
+connect xmp2_b d tp inm
+connect xmp1_b tp c inp
+dummy xmd1r vdd
+ring_tie xmtp vdd
+connect xmtp tp vdd pb
 
 # row 2 wiring
 dummy xmd2l vss
 ring_tie xmd2l vss
 connect xmna vss a d
-connect xmnc vss c c
-connect xmnd d vss d
+connect xmnd vss "" ""
+bar xmna xmnd
+strap xmnd 1
+connect xmnc "" vss ""
 connect xmnb b vss c
+bar xmnc xmnb
+strap xmnc 0
 dummy xmd2r vss
-ring_tie xmie vss
-connect xmie enb vss en
-ring_tie xmi1n vss
-connect xmi1n xb vss x
-ring_tie xmi2n vss
-connect xmi2n out vss xb
 
 # row 3 wiring
 dummy xmd3l vss
@@ -320,75 +380,95 @@ connect xmtn tn vss nb
 # row 4 wiring
 dummy xmd4l vdd
 ring_tie xmd4l vdd
-connect xmp1_a c tp inp
-connect xmp2_a tp d inm
-connect xmp2_b d tp inm
-connect xmp1_b tp c inp
+connect xmpa vdd "" a
+strap xmpa 1
+connect xmpb "" vdd b
+strap xmpb 0
 dummy xmd4r vdd
-ring_tie xmtp vdd
-connect xmtp tp vdd pb
 
 # row 5 wiring
 dummy xmd5l vdd
 ring_tie xmd5l vdd
-connect xmpa vdd a a
-connect xmpb b vdd b
+connect xmpx_a vdd x a
+connect xmpy vdd y b
+connect xmpx_b x vdd a
 dummy xmd5r vdd
-ring_tie xmip vdd
-connect xmip enb vdd en
 ring_tie xmi1p vdd
 connect xmi1p xb vdd x
 ring_tie xmi2p vdd
 connect xmi2p out vdd xb
+ring_tie xmip vdd
+connect xmip enb vdd en
 
 # row 6 wiring
-dummy xmd6l vdd
-ring_tie xmd6l vdd
-connect xmpx_a vdd x a
-connect xmpy vdd y b
-connect xmpx_b x vdd a
-dummy xmd6r vdd
+dummy xmd6l vss
+ring_tie xmd6l vss
+connect xmnx_a vss x ""
+connect xmny vss y ""
+connect xmnx_b x vss ""
+bar xmnx_a xmnx_b
+strap xmny 1
+dummy xmd6r vss
+ring_tie xmoff vss
+connect xmoff x vss enb
+ring_tie xmi1n vss
+connect xmi1n xb vss x
+ring_tie xmi2n vss
+connect xmi2n vss out xb
+ring_tie xmie vss
+connect xmie enb vss en
 
-# trunks: the inputs on the left beside the pairs, every other net that spans channels over the
-# devices beside the matched rows
-set all_boxes [concat {*}[lmap number {1 2 3 4 5 6} {set row_boxes($number)}]]
-set left [expr {[tcl::mathfunc::min {*}[lmap bbox $all_boxes {lindex $bbox 0}]] - $trunk_gap}]
-set right [expr {[tcl::mathfunc::max {*}[lmap name {xmd1r xmd2r xmd3r xmd4r xmd5r xmd6r} {lindex $device($name) 0 2}]] + $trunk_gap}]
-foreach net {inp inm} {
-    set trunk_x($net) $left
-    set left [expr {$left - $trunk_pitch}]
-}
-foreach net {vss vdd en out x xb y a b c d enb} {
-    set trunk_x($net) $right
-    set right [expr {$right + $trunk_pitch}]
-}
+# risers: a net on tracks in more than one channel rises on metal3 beside its pins, vss and vdd
+# on trunks left of the rows. inm rises on the centre line and inp between the pmos pair's left
+# strip and its dummy, away from each other and off the strips of the pairs' outputs, whose
+# coupling the first stage's gain multiplies into the input capacitance.
+set riser_x(inp) [expr {([pin_x xmd1l 1] + [pin_x xmp1_a 0]) / 2.0}]
+set riser_x(inm) 0
+set riser_x(a) [expr {([gate_pin_x xmpx_a] + [gate_pin_x xmpa]) / 2.0}]
+set riser_x(b) [expr {([gate_pin_x xmpx_b] + [gate_pin_x xmpb]) / 2.0}]
+set riser_x(xb) [expr {([lindex $device(xmi1p) 0 2] + [lindex $device(xmi2p) 0 0]) / 2.0}]
+set riser_x(enb) [expr {([lindex $device(xmi2p) 0 2] + [lindex $device(xmip) 0 0]) / 2.0}]
+set riser_x(en) [expr {([lindex $device(xmip) 0 2] + [lindex $device(xmie) 0 0]) / 2.0}]
+set left [tcl::mathfunc::min {*}[lmap name [array names device] {lindex $device($name) 0 0}]]
+set riser_x(vss) [expr {$left - $trunk_gap}]
+set riser_x(vdd) [expr {$left - $trunk_gap - $trunk_pitch}]
 
-# tracks from their pins to the trunk, and the trunk through them. a track as tall as the via
-# pads leaves no notch where two pads of its net sit close together
+# tracks from their pins to the riser, and the riser through them. pins that come to one track
+# from both rows closer than the metal1 spacing share one metal1 pad and the first one's via
 foreach key [lsort [array names pins]] {
-    lassign [split $key ,] number side net
+    lassign [split $key ,] number net
     set y $track($key)
     set xs $pins($key)
-    if {[info exists trunk_x($net)]} {
-        lappend xs $trunk_x($net)
-        via via2 $trunk_x($net) $y
-        lappend trunk_ends($net) $y
+    set last ""
+    foreach x [lsort -real $xs] {
+        if {$last ne "" && $x - $last < 0.46} {
+            rect metal1 [expr {$last - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        } else {
+            via via1 $x $y
+        }
+        set last $x
+    }
+    if {[info exists riser_x($net)]} {
+        lappend xs $riser_x($net)
+        via via2 $riser_x($net) $y
+        lappend riser_ends($net) $y
     }
     hwire metal2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track_width
 }
-foreach net [array names trunk_ends] {
-    vwire metal3 $trunk_x($net) [tcl::mathfunc::min {*}$trunk_ends($net)] [tcl::mathfunc::max {*}$trunk_ends($net)] 0.4
+foreach net [array names riser_ends] {
+    vwire metal3 $riser_x($net) [tcl::mathfunc::min {*}$riser_ends($net)] [tcl::mathfunc::max {*}$riser_ends($net)] $riser_width
 }
 
 # ports
-proc trunk_middle {net} {
-    return [expr {([tcl::mathfunc::min {*}$::trunk_ends($net)] + [tcl::mathfunc::max {*}$::trunk_ends($net)]) / 2.0}]
+proc riser_middle {net} {
+    return [expr {([tcl::mathfunc::min {*}$::riser_ends($net)] + [tcl::mathfunc::max {*}$::riser_ends($net)]) / 2.0}]
 }
-foreach net {vdd vss en out inp inm} {
-    port $net metal3 $trunk_x($net) [trunk_middle $net]
+foreach net {vdd vss en inp inm} {
+    port $net metal3 $riser_x($net) [riser_middle $net]
 }
-port nb metal2 [tcl::mathfunc::min {*}$pins(3,lower,nb)] $track(3,lower,nb)
-port pb metal2 [tcl::mathfunc::min {*}$pins(3,upper,pb)] $track(3,upper,pb)
+port out metal2 [tcl::mathfunc::min {*}$pins(5,out)] $track(5,out)
+port nb metal2 [tcl::mathfunc::min {*}$pins(3,nb)] $track(3,nb)
+port pb metal2 [tcl::mathfunc::min {*}$pins(0,pb)] $track(0,pb)
 
 file mkdir build/gds
 gds write build/gds/ilro_comp.gds
