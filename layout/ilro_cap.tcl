@@ -1,5 +1,5 @@
 # size from ip/ilro_cap.spice
-set side 20.6
+set side 19.4
 
 cellname rename (UNNAMED) ilro_cap
 load ilro_cap
