@@ -19,13 +19,22 @@ Every operating point of the bias needed gmin stepping
 
 Each point of a DC sweep through ilro_bias fell back to gmin stepping (about
 0.15 s a point). A pass gate between the reference diode and nb, which carries
-no DC current, was one cause and was replaced by a metal link. The off-state
-switches on the bias nodes are the other: removing all five cleared it in a
-scratch copy, removing any four did not. They are kept, because en must turn
-every bias off, and the trip-point sweeps of the jitter bench pay for it in
-run time (under a minute at tt, several minutes at ss). Raising itl1 and itl2
-to 500 in that deck cut the fallbacks by about three quarters, and its sweeps
-use 2 mV and then 40 uV steps. The cause is not found yet.
+no DC current, was one cause and was replaced by a metal link. Tracing
+Newton's iterates with gmin and source stepping turned off showed the rest: a
+cycle of four to six iterates in which a cascode's source node (x1, x2) moves
+by tens to thousands of volts while iref sits at the 200 V open-circuit
+voltage of the bench reference. It starts whenever an iterate cuts a cascode
+off, because that node is then held only by the output conductance of a long
+mirror device, and the self-referenced loop of nc and pb, which has a
+zero-current state, leads Newton into such iterates at almost every corner.
+The off-state switches only decide which cycle is hit, which is why removing
+them seemed to help. The loop has one DC solution (with the nc loop cut, nc
+crosses the input once). Three mends were tried: removing the pmos diode's
+cascode converged but lowered the pump's source by 13%; weak resistors and
+bypass devices on the internal nodes changed nothing; a resistor-biased
+reference without the loop cleared the bias bench at every corner but moved
+the failures into the pump bench and the jitter bench. None is kept, and the
+jitter deck keeps itl1 and itl2 at 500.
 
 Period stepping by the time step
 --------------------------------
@@ -180,3 +189,43 @@ Magic adds the metal4 over the bottom plate (41.6 fF for a 21.6 um square)
 beside the MIM device, although the capm top plate, on the same net as the
 metal4, lies between them. The frequency rows are judged on the extracted
 netlist, so the square was sized on it (20.6 um, 901 fF extracted).
+
+Lock bench measuring during start-up
+------------------------------------
+
+With the larger mirrors the oscillator settles about 700 ns after the supply
+ramp, and the free period of the lock bench's second pass, taken over the
+four periods before the injection enable at 1.1 us, included the first short
+period. It read 126.2 ns against 130.2 ns from the first pass, and the 0.2%
+check failed every run. The free stretch is now 1.4 us, so the enable is at
+1.5 us.
+
+Transconductor legs short of current
+------------------------------------
+
+With the reference diode drawn as four fingers of 3 um, the transconductor's
+legs, copies of the unit at w=0.75 l=6, delivered 84% of their charge at tt
+and 77% at ss (inj bench at 8 MHz), because the kit models a 0.75 um finger
+apart from a 3 um one. The diode and the pump's sink are now sixteen unit
+fingers each, and the charge is 99.7%, 101.6% and 99.5% at tt, ss and ff, and
+100.3% at ss and 40 MHz.
+
+Drawn comparator too slow
+-------------------------
+
+The first comparator layout ran its internal nets on metal3 trunks over the
+whole cell and on metal2 tracks 0.16 um apart, which hung 18 to 30 fF on each
+of a, b, c, d, x and y, and the extracted comparator took 10.96 ns where the
+schematic takes 2.90 ns (comp_delay at tt). Placing each load and mirror next
+to the device it serves, so that each net closes within one channel, brought
+the wiring to 3 to 9 fF a net and the delay to 5.1 ns. The rest is the
+generators' own strips and rings on the few-microampere gain node x.
+
+Comparator layout rules
+-----------------------
+
+Where a matched row's end ring shared a side with a device of another height,
+the two rings' contact rows did not line up (licon.2, 23 errors), so every
+device beside a matched row has a ring of its own. A same-net notch between a
+via1 pad and a via2 pad on one 0.26 um track broke met2.2, and the tracks are
+drawn 0.34 um tall.
