@@ -145,3 +145,65 @@ Where the cover is not built yet, the case stands in ``signoff/pending``.
        at both crossings: about 3 mV a trip and 1% of pump current.
      - The crossing rows; ``bench/blocks/comp_trip.sp`` and
        ``bench/blocks/cp.sp`` at both crossings.
+   * - R12
+     - Eight mismatch samples at tt gave 7.46 to 8.11 MHz (sigma 2.6% of
+       f), and at the crossings samples reached 6.14 MHz and 10.06 MHz. The
+       comparator pairs, their loads and the pump mirrors were small.
+     - Serious
+     - The pump and bias mirrors moved to a unit of nfet_01v8 w=0.75 l=6
+       and pfet_01v8_lvt w=1.5 l=8 (source sigma 0.79%, sink 0.47%,
+       extracted). The comparator pairs grew to 1.6x and 4.3x their area,
+       which left trip sigmas of 5.7 and 11.6 mV. A two-stage comparator
+       with res_high_po first-stage loads reaches 6.0 and 5.0 mV and a
+       frequency sigma of 1.31% on the schematic but is not drawn yet, so
+       the sigma-over-mean row stays open.
+     - ``free_running_slow_crossing`` and ``free_running_fast_crossing`` at
+       16 samples and 3 sigma, and ``free_running_spread`` at tt (pending
+       after three recorded attempts).
+   * - D1
+     - Twenty samples from a population with 2.8% of parts above 10 MHz all
+       pass with a probability of about 0.57, so every sample inside the
+       window proves only about 2 sigma.
+     - Serious
+     - The crossing rows are judged as mean plus and minus 3 sigma of 16
+       samples.
+     - The crossing rows of R12.
+   * - R13
+     - The bias has a zero-current state, and only its start-up from a
+       supply ramp had a row.
+     - Moderate
+     - None needed in the circuit. The freerun bench has a case that holds
+       en low for 1.1 us with the supply up, then raises it through its
+       10 kohm, and prints the start-up time and the supply current with
+       en low from the transient. The disabled current is limited to 5 uA,
+       three times the 1.5 uA of leakage at ff and 105 C and under a
+       twentieth of the running current.
+     - Rows ``startup_en`` (at most 1000 ns) and ``supply_current_disabled``
+       (at most 5 uA) at every corner.
+   * - R14
+     - The crossings of passives against transistors (ss with res and cap
+       low, ff with res and cap high) were never run.
+     - Moderate
+     - ``make blocks`` runs every block bench and the freerun bench at both,
+       from a configuration of its own outside ``signoff/``. The first run
+       found the transconductor's legs at 77% of their charge at ss, which
+       came from the unit's copies and was mended at every corner.
+     - ``bench/blocks/crossings.toml``, run once outside CI, figures in the
+       README.
+   * - R15
+     - Every DC point through ilro_bias needed gmin stepping, cause unknown.
+     - Moderate
+     - The cause is found: Newton cycles on the cascodes' source nodes
+       whenever an iterate cuts a cascode off, led there by the
+       self-referenced loop of nc and pb. The loop has one DC solution.
+       Three mends were tried and none kept (Design failures).
+     - ``doc/failures.rst``; pending as ``bias_dc_convergence``. The jitter
+       deck converges with itl1 and itl2 at 500.
+   * - R16
+     - The stopped-reference rows held ref at DC from time zero, so the
+       idle timer never had to time out after real edges.
+     - Moderate
+     - ref runs at 24 MHz for 1 us after the supply ramp, then stops high
+       or low.
+     - ``free_running_ref_stopped`` and ``duty_ref_stopped`` at codes 2 and
+       7.
