@@ -88,13 +88,44 @@ benches include it.
 
 | Leaf | Function |
 |---|---|
-| ilro_bias | low-voltage cascode mirror of iref with a start-up device; gates nb, nc, pb and pc in units of ICP/16 |
-| ilro_cp | cascoded 10 uA source and sink, each steered between vc and a rail so that its cascode stays in saturation |
-| ilro_cap | 21.6 um square cap_mim_m3_1, 0.946 pF at tt, so that vc carries about 1 pF with its load |
+| ilro_bias | low-voltage cascode mirror of iref with a start-up device; gates nb, nc, pb and pc in units of ICP/16 (nfet_01v8 w=0.75 l=6 and pfet_01v8_lvt w=1.5 l=8 a unit) |
+| ilro_cp | cascoded 10 uA source and sink on 16 units each, written finger by finger as they are drawn, each steered between vc and a rail so that its cascode stays in saturation |
+| ilro_cap | 19.4 um square cap_mim_m3_1, 0.80 pF as extracted, so that vc carries about 1 pF with its load |
 | ilro_ladder | three res_high_po sections of about 131 kohm, end switches, taps decoupled by 0.21 pF or more |
 | ilro_comp | lvt NMOS and PMOS input pairs summed into a push-pull gain node, then two inverters; used twice |
 | ilro_latch | NOR SR latch reset by en, pump drivers and the clk buffer |
 | ilro_inj | two copies of the binary tail legs: an NMOS pair switched by ref and its complement steers one copy out of vc or to vdd, and a PMOS pair steers a DC PMOS mirror of the other into vc or to vss; an idle timer turns both off about 300 ns after ref stops |
+
+The kit scales an nfet_01v8's threshold shift for the corner and for
+mismatch with the instance's w, so a device written as w=12 nf=16 does not
+simulate like the sixteen 0.75 um fingers that Magic extracts from its
+layout. The mirror halves of the pump and of the bias diodes are therefore
+written as single fingers, one instance each, in the form in which they are
+drawn.
+
+## Layout
+
+The charge pump, the timing capacitor and the comparator are drawn by Magic
+Tcl scripts in `layout/` from the kit's device generators, and `make layout`
+writes them to `build/gds/`. The pump's source and sink mirrors are rows of
+fingers with a dummy at each end, each cascode stacked above its mirror. The
+comparator's input pairs are common-centroid quads (1 2 2 1) with dummies,
+its loads and mirrors are interdigitated with dummies, and each load sits
+next to the device it serves. The MIM capacitor is one square with nothing
+over it. Every run of `signoff/ilro.toml` simulates the three cells as
+extracted (capacitance only); `signoff/ilro_core.toml` checks their DRC and
+LVS and holds a row on each cell alone.
+
+| Cell | Area | Row on its own bench |
+|---|---|---|
+| ilro_cp | 3689 um2 | current within 2% over vc = 0.45 V to vdd - 0.45 V at ss |
+| ilro_cap | 376 um2 (MIM) | 760 to 840 fF at tt |
+| ilro_comp | 1262 um2 | trip point within 15 mV of its tap at every corner |
+
+![charge pump](doc/ilro_cp.png) ![timing capacitor](doc/ilro_cap.png) ![comparator](doc/ilro_comp.png)
+
+The pictures are generated from the GDS by `layout/picture.py` (KLayout,
+with the kit's layer colours) through `make pictures`.
 
 ## Changes from the published oscillator
 
@@ -114,32 +145,31 @@ Schmitt trigger. This design carries it to 1.8 V as follows.
 ## Tools and commands
 
 The project needs `signoff`, the sign-off command installed on the machine
-(`signoff help`), with ngspice, tclsh with tcltest, and make. Only a last line
-of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that
-everything that failed is on the pending list in `signoff/pending`.
+(`signoff help`), with ngspice, Magic, Netgen, KLayout, tclsh with tcltest,
+and make. Only a last line of SIGNOFF PASS from `signoff run` is signed off;
+SIGNOFF OPEN means that everything that failed is on the pending list in
+`signoff/pending`.
 
-    make sim      # the lock bench at the typical corner, 3x, 1% detuning
-    make check    # Tcl tests, signoff run on each configuration, then the pending list
-    make test     # Tcl tests of the measurement package alone
-    make blocks   # block benches at the three corners and both crossings
+    make sim       # the lock bench at the typical corner, 3x, 1% detuning
+    make check     # Tcl tests, layouts, signoff run on each configuration, then the pending list
+    make test      # Tcl tests of the measurement package alone
+    make layout    # the drawn cells into build/gds/
+    make pictures  # doc/CELL.png from the GDS
+    make blocks    # block benches at the three corners, both supply crossings and passives against transistors
 
 `.ci/run` runs `make check`. The measurements (edges, period, duty, phase
-against ref/N, lock time, supply current, the jitter sum) are the Tcl package
-in `tcl/ilro/`, tested by `tests/measure.test`.
-
-The whole CI run took 999 s of wall time on this machine's 8 cores (clean
-clone of commit 1b93808, 2026-12-24). A whole `signoff run` of the working
-tree just before that commit, whose jitter deck swept more DC points, took
-92 minutes of CPU time measured with `time`. A 2-core machine should then need
-somewhat under an hour; that was estimated, not run. `.ci/run` now prints its
-own CPU time after the wall time.
+against ref/N, lock time, supply current, the start-up from en, the jitter
+sum) are the Tcl package in `tcl/ilro/`, tested by `tests/measure.test`.
+`make blocks` takes the crossings of passives against transistors (ss with
+res and cap low, ff with res and cap high) from `bench/blocks/crossings.toml`,
+which stays outside `signoff/` because CI runs every configuration there.
 
 ## Not built yet
 
-The real-number SystemVerilog model, the lock detector and its flow, the
-drawn and extracted core (charge pump, capacitor and comparators) and the
-planted faults that come with them are not built. Their rows stand in
+The real-number SystemVerilog model, the lock detector and its flow, and the
+planted faults that come with them (one in a circuit that moves a figure of
+the model, one in the logic) are not built. Their rows stand in
 `signoff/pending`. The lock detector must accumulate its count error from the
-first good window without restarting it, drop lock as soon as the total leaves
-plus or minus one count, and raise lock only after several hundred cycles
-inside, so that a 1% slip with the injection off never reads as lock.
+first good window without restarting it, drop lock as soon as the total
+leaves plus or minus one count, and raise lock only after several hundred
+cycles inside, so that a 1% slip with the injection off never reads as lock.
