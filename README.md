@@ -29,45 +29,44 @@ harmonics give no lock.
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and
-estimated wire loads, no layout yet), made by `make check` in a clean clone of
-commit 1b93808 on 2026-12-24 (`signoff run signoff/ilro.toml`, verdict
-SIGNOFF OPEN). Corners: tt_027C_1v80, ss_n40C_1v62 (res and cap high) and
-ff_105C_1v98 (res and cap low).
+Every figure below is from `signoff run signoff/ilro.toml` on commit 993fdd0
+(2026-12-24, verdict SIGNOFF OPEN with only the model and logic rows open),
+with the charge pump, the timing capacitor and the comparators simulated as
+extracted from their layouts (capacitance only) and the other leaves as
+schematics with junction areas and estimated wire loads. The column "first
+landing" is the schematic of commit 1b93808, before the mirrors were
+resized and the core was drawn.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| main_tt, main_corners: phase error at 3x, 1% detuning | at most 5% | 0.045% | 0.015% | 0.0003% |
-| free_running_freq | 6 to 10 MHz | 7.73 MHz | 7.46 MHz | 8.00 MHz |
-| free_running_slow_crossing (ss, 1.98 V) | 6 to 10 MHz | | 6.38 MHz | |
-| free_running_fast_crossing (ff, 1.62 V) | 6 to 10 MHz | | | 9.52 MHz |
-| lock_fundamental, +-8% | at most 5% | worst 0.097% over the three corners | | |
-| lock_third, +-2.5% | at most 5% | worst 0.066% over the three corners | | |
-| lock_fifth, +-1.5% (stretch) | at most 5% | worst 0.081% over the three corners | | |
-| lock_time_third, +-1.5% | at most 50 cycles | 7 | 8 | 6 |
-| duty_locked, 8 mismatch samples a corner | 45% to 55% | 49.2% to 50.0% | 48.9% to 49.9% | 49.2% to 49.8% |
-| period_jitter, estimate from .noise | at most 200 ps | 159 ps | 183 ps | 163 ps |
-| supply_current, locked at 3x | at most 160 uA | 92.6 uA | | |
-| startup | at most 1000 ns | 293 ns | 343 ns | 277 ns |
-| free_running_ref_stopped, codes 2 and 7 | 6 to 10 MHz | 7.46 to 8.00 MHz over the corners | | |
-| duty_ref_stopped, codes 2 and 7 | 45% to 55% | 49.7% to 49.8% over the corners | | |
+| Row | Limit | Extracted core, worst over tt, ss, ff | First landing, schematic |
+|---|---|---|---|
+| main_tt, main_corners: phase error at 3x, 1% detuning | at most 5% | 0.031% (ss) | 0.045% |
+| free_running_freq | 6 to 10 MHz | 7.55 to 7.97 MHz | 7.46 to 8.00 MHz |
+| free_running_slow_crossing, mean - 3 sigma of 16 samples | at least 6 MHz | 6.34 MHz | 6.38 MHz, nominal |
+| free_running_fast_crossing, mean + 3 sigma of 16 samples | at most 10 MHz | 9.71 MHz | 9.52 MHz, nominal |
+| free_running_spread, sigma over mean, 16 samples at tt | at most 0.015 | 0.0140 | 0.026 (8 samples) |
+| lock_fundamental, +-8% | at most 5% | 0.029% | 0.097% |
+| lock_third, +-2.5% | at most 5% | 0.027% | 0.066% |
+| lock_fifth, +-1.5% (stretch) | at most 5% | 0.018% | 0.081% |
+| lock_time_third, +-1.5% | at most 50 cycles | 7 | 8 |
+| duty_locked, 8 mismatch samples a corner | 45% to 55% | 49.65% to 50.92% | 48.9% to 50.0% |
+| period_jitter, estimate from .noise | at most 200 ps | 106.7 to 115.1 ps | 159 to 183 ps |
+| supply_current, locked at 3x | at most 160 uA | 94.1 uA | 92.6 uA |
+| startup | at most 1000 ns | 584.7 to 681.6 ns | 277 to 343 ns |
+| startup_en, en low 1.1 us, then raised | at most 1000 ns | 554.3 to 704.4 ns | |
+| supply_current_disabled, en low | at most 5 uA | 0.028 to 1.32 uA (worst at ff) | |
+| free_running_ref_stopped, codes 2 and 7 | 6 to 10 MHz | 7.55 to 7.97 MHz | 7.46 to 8.00 MHz |
+| duty_ref_stopped, codes 2 and 7 | 45% to 55% | 49.98% to 50.33% | 49.7% to 49.8% |
 
 The rows of the model and of the lock detector are not measured yet; they
-stand in `signoff/pending`.
-
-Block figures from `make blocks` on commit 1b93808 (schematic), and the
-transconductor at 40 MHz from `signoff sim signoff/ilro.toml inj --at fref=40e6`
-on the same commit:
-
-| Figure | tt | ss | ff | ss, 1.98 V | ff, 1.62 V |
-|---|---|---|---|---|---|
-| pump source, vc at vdd/2 | 10.08 uA | 10.04 uA | 10.24 uA | 10.07 uA | 10.20 uA |
-| pump sink, vc at vdd/2 | 10.06 uA | 10.04 uA | 10.07 uA | 10.07 uA | 10.05 uA |
-| comp_hi trip minus tap | -0.65 mV | -0.10 mV | -1.12 mV | 0.93 mV | -2.77 mV |
-| comp_lo trip minus tap | 0.40 mV | -0.40 mV | 1.16 mV | -1.28 mV | 3.29 mV |
-| loop delay at vhi, at vlo | 2.65, 3.02 ns | 3.34, 4.30 ns | 2.55, 2.58 ns | 2.85, 3.15 ns | 2.46, 2.80 ns |
-| injection charge per half period at 5x | 98.1% | 93.1% | 108.7% | | |
-| injection average current, 50% ref at 8 MHz | -0.002 uA | -0.007 uA | -0.001 uA | | |
+stand in `signoff/pending` with the block budgets that the drawn core still
+misses. Block figures at the crossings of passives against transistors,
+from `signoff sim bench/blocks/crossings.toml` on commit 993fdd0 (drawn cells
+extracted): freerun 9.00 MHz at ss with res and cap low and 6.60 MHz at ff
+with res and cap high; pump flatness 1.20% and 4.17%; comparator trips
+within 1.5 mV of their taps; loop delay 5.9 and 6.5 ns, and 4.96 and
+4.85 ns; transconductor charge per half period 101.6% and 99.5%. The
+whole CI run's wall and CPU time on this commit were not recorded in this
+session.
 
 ## Pins
 
