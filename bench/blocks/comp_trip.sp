@@ -51,6 +51,7 @@ meas dc vtrip_hi when v(outh)=$half > /dev/null
 let trip = (vtrip_hi - $vh)*1000
 let ihi = vecmax(-i(vddh))*1e6
 echo "trip_hi_mv = $&trip"
+echo "vtrip_hi_v = $&vtrip_hi"
 echo "icomp_hi_ua = $iquiet"
 echo "icomp_hi_peak_ua = $&ihi"
 set vth = $&vtrip_hi
@@ -75,6 +76,7 @@ meas dc vtrip_lo when v(outl)=$half > /dev/null
 let trip = (vtrip_lo - $vl)*1000
 let ilo = vecmax(-i(vddo))*1e6
 echo "trip_lo_mv = $&trip"
+echo "vtrip_lo_v = $&vtrip_lo"
 echo "icomp_lo_ua = $iquiet"
 echo "icomp_lo_peak_ua = $&ilo"
 set vtl = $&vtrip_lo

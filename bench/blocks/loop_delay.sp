@@ -19,7 +19,7 @@ cclk clk 0 50f
 
 .control
 save v(xdut.vc) v(xdut.vhi) v(xdut.vlo) v(vdd)
-tran 0.05n 1.2u 0 0.2n
+tran 0.05n 1.5u 0 0.2n
 
 * the pump reverses where vc turns, so the delay runs from the tap crossing to vc's extremum
 let slope = deriv(v(xdut.vc))
@@ -39,5 +39,20 @@ echo "loop_delay_hi_ns = $&delay_hi"
 echo "loop_delay_lo_ns = $&delay_lo"
 echo "overshoot_hi_mv = $&overshoot_hi"
 echo "overshoot_lo_mv = $&overshoot_lo"
+
+* period, and the slopes of vc through the middle of each ramp
+meas tran next_hi when v(xdut.vc)=v(xdut.vhi) rise=6 > /dev/null
+let lower = 0.45*v(vdd)[length(v(vdd)) - 1]
+let upper = 0.55*v(vdd)[length(v(vdd)) - 1]
+meas tran up_start when v(xdut.vc)=$&lower rise=5 > /dev/null
+meas tran up_stop when v(xdut.vc)=$&upper rise=5 > /dev/null
+meas tran down_start when v(xdut.vc)=$&upper fall=5 > /dev/null
+meas tran down_stop when v(xdut.vc)=$&lower fall=5 > /dev/null
+let period = (next_hi - cross_hi)*1e9
+let slope_up = (upper - lower)/(up_stop - up_start)*1e-6
+let slope_down = (upper - lower)/(down_stop - down_start)*1e-6
+echo "period_ns = $&period"
+echo "slope_up_v_per_us = $&slope_up"
+echo "slope_down_v_per_us = $&slope_down"
 .endc
 .end

@@ -5,7 +5,7 @@ namespace eval ilro::measure {
     namespace export read_wrdata column edges periods mean duty_pct \
         ref_phase phase_error_pct lock_cycles check_running average \
         integrate_psd jitter_terms jitter_ps settled_period start_time \
-        lock_figures freerun_figures en_start_figures
+        lock_figures lock_run_figures freerun_figures en_start_figures
 }
 
 # wrdata files
@@ -359,6 +359,27 @@ proc ilro::measure::lock_figures {table harmonic enable_time end_time vdd first_
     set supply [average $times [column $table i(vdd)] [lindex $window 0] [lindex $window end]]
     dict set figures idd_ua [expr {-1e6 * $supply}]
     return $figures
+}
+
+# Figures of one run of the lock deck from the files that it leaves in
+# directory: the first pass's period, enable time, harmonic and supply,
+# and the second pass's waveforms.
+proc ilro::measure::lock_run_figures {directory} {
+    set path [file join $directory lock_first_pass.txt]
+    if {![file exists $path]} {
+        error "$path is missing: the first pass did not finish"
+    }
+    set channel [open $path r]
+    set fields [regexp -all -inline {\S+} [read $channel]]
+    close $channel
+    if {[llength $fields] != 4 || ![tcl::mathop::& {*}[lmap field $fields {string is double -strict $field}]]} {
+        error "$path does not hold a period, an enable time, a harmonic and a supply: '$fields'"
+    }
+    lassign $fields first_period enable_time harmonic vdd
+
+    set table [read_wrdata [file join $directory lock.dat]]
+    set end_time [lindex [column $table time] end]
+    return [lock_figures $table [expr {round($harmonic)}] $enable_time $end_time $vdd $first_period]
 }
 
 # Figures of the free-running bench: settled frequency and duty over the

@@ -1,0 +1,202 @@
+package require Tcl 8.6
+package provide ilro::blocks 1.0
+package require ilro::measure
+
+namespace eval ilro::blocks {
+    namespace export deck_text figures require run_deck lock_run
+}
+
+# decks of the benches, run again under a command bench
+
+# The text of a deck that runs the body of bench deck path (its title line
+# dropped) on the corner's models and cells. The header and the netlist come
+# first, because ngspice keeps the first definition of a subcircuit, so the
+# drawn cells' extracted netlists stand in for any schematic that the body
+# includes. Parameters follow the body, because the last .param wins.
+proc ilro::blocks::deck_text {path header netlist root {parameters {}}} {
+    if {![file exists $path]} {
+        error "bench deck $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set title [lindex $lines 0]
+    if {[string trim $title] eq "" || [string match {[.*]*} [string trim $title]]} {
+        error "bench deck $path has no title line"
+    }
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> file] && [file pathtype $file] eq "relative"} {
+            set line ".include [file join $root $file]"
+        }
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        }
+        lappend body $line
+    }
+    set text [list $title ".include $header" ".include $netlist" {*}$body]
+    dict for {name value} $parameters {
+        lappend text ".param $name=$value"
+    }
+    lappend text .end
+    return [join $text \n]\n
+}
+
+# The lines "name = number" of a run's output, as a dict. ngspice's echo of
+# a vector that was never set reads as a name, not a number, and is an error.
+proc ilro::blocks::figures {text} {
+    set result [dict create]
+    set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![regexp $number $value]} {
+            error "figure $name is '$value', not a number"
+        }
+        dict set result $name [expr {double($value)}]
+    }
+    return $result
+}
+
+proc ilro::blocks::require {figures names what} {
+    set missing {}
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "$what printed no [join $missing {, }]"
+    }
+    return [lmap name $names {dict get $figures $name}]
+}
+
+# Runs a deck in its own folder under directory and returns what ngspice
+# printed. A run that exits non-zero or reports an error fails.
+proc ilro::blocks::run_deck {directory name text} {
+    set folder [file join $directory $name]
+    file mkdir $folder
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    try {
+        set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    } finally {
+        cd $here
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    if {$failed} {
+        error "ngspice failed on $deck: [string range $message 0 200]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|Unable to open} $line]} {
+            error "ngspice on $deck: $line"
+        }
+    }
+    return $output
+}
+
+# block parameters of the model
+
+# Runs the pump, comparator, loop and transconductor benches at the corner
+# of header and returns the model's parameters for each harmonic, with the
+# transistors' own free frequency. The capacitance on vc comes from the
+# slopes of vc in the whole loop and the pump's currents, so it holds every
+# load on vc. The injection's charge per half period is measured at each
+# harmonic's input frequency with code 2.
+proc ilro::blocks::model_parameters {directory header netlist root {harmonics {1 3 5}}} {
+    set run [list apply {{directory header netlist root name deck parameters} {
+        set text [ilro::blocks::deck_text [file join $root $deck] $header $netlist $root $parameters]
+        return [ilro::blocks::figures [ilro::blocks::run_deck $directory $name $text]]
+    }} $directory $header $netlist $root]
+
+    # charge pump over the swing
+    set pump [{*}$run cp bench/blocks/cp.sp {}]
+    set source [require $pump {source_lo_ua source_mid_ua source_hi_ua} "the cp bench"]
+    set sink [require $pump {sink_lo_ua sink_mid_ua sink_hi_ua} "the cp bench"]
+    set i_up [expr {1e-6 * ([tcl::mathop::+ {*}$source] / 3.0)}]
+    set i_dn [expr {1e-6 * ([tcl::mathop::+ {*}$sink] / 3.0)}]
+
+    # comparator trip points
+    set trips [{*}$run comp_trip bench/blocks/comp_trip.sp {}]
+    lassign [require $trips {vtrip_hi_v vtrip_lo_v} "the comp_trip bench"] v_th_h v_th_l
+
+    # whole loop: delays, period and slopes of vc
+    set loop [{*}$run loop_delay bench/blocks/loop_delay.sp {}]
+    lassign [require $loop {loop_delay_hi_ns loop_delay_lo_ns period_ns slope_up_v_per_us slope_down_v_per_us} \
+        "the loop_delay bench"] delay_hi delay_lo period slope_up slope_down
+    foreach value [list $period $slope_up $slope_down] {
+        if {$value <= 0} {
+            error "the loop_delay bench gave a period or slope of $value"
+        }
+    }
+    set c [expr {0.5 * ($i_up / (1e6 * $slope_up) + $i_dn / (1e6 * $slope_down))}]
+    set f_free [expr {1e9 / $period}]
+
+    set common [dict create i_up $i_up i_dn $i_dn v_th_h $v_th_h v_th_l $v_th_l c $c \
+        t_d_h [expr {1e-9 * $delay_hi}] t_d_l [expr {1e-9 * $delay_lo}] i_unit 0.625e-6 shape 0]
+    set result [dict create f_free $f_free]
+
+    # transconductor at each harmonic's input frequency
+    foreach harmonic $harmonics {
+        set injection [{*}$run inj_h$harmonic bench/blocks/inj.sp [dict create fref [expr {$harmonic * $f_free}] code 2]]
+        lassign [require $injection {charge_pct iavg_ua} "the inj bench"] charge iavg
+        dict set result $harmonic [dict merge $common [dict create q_half [expr {$charge / 100.0}] i_err [expr {1e-6 * $iavg}]]]
+    }
+    return $result
+}
+
+# lock runs
+
+# Starts one run of the lock deck at harmonic and detuning in its own
+# folder and returns the folder. ngspice runs in the background, and the
+# exit status lands in the file status when it ends.
+proc ilro::blocks::start_lock_run {directory name header netlist root harmonic detune} {
+    set folder [file join $directory $name]
+    file mkdir $folder
+    set text [deck_text [file join $root bench/lock.sp] $header $netlist $root \
+        [dict create harmonic $harmonic detune_pct [format %.6f $detune]]]
+    set channel [open [file join $folder lock.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    file delete [file join $folder status]
+    exec sh -c {cd "$1" && ngspice -b lock.sp > run.log 2>&1; echo $? > status} sh $folder &
+    return $folder
+}
+
+# Waits for every folder's run to end and returns a list of 1 (locked) or
+# 0 (phase error above 5%), in order. A run that failed or stopped is an
+# error, because it decides nothing.
+proc ilro::blocks::finish_lock_runs {folders} {
+    set verdicts {}
+    foreach folder $folders {
+        set status [file join $folder status]
+        while {![file exists $status] || [file size $status] == 0} {
+            after 2000
+        }
+        set channel [open $status r]
+        set code [string trim [read $channel]]
+        close $channel
+        set channel [open [file join $folder run.log] r]
+        set output [read $channel]
+        close $channel
+        if {$code ne "0"} {
+            error "ngspice exited with $code in $folder"
+        }
+        foreach line [split $output \n] {
+            if {[regexp {^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small} $line]} {
+                error "ngspice in $folder: $line"
+            }
+        }
+        set figures [ilro::measure::lock_run_figures $folder]
+        lappend verdicts [expr {[dict get $figures phase_error_pct] <= 5.0}]
+    }
+    return $verdicts
+}

@@ -1,0 +1,57 @@
+package require tcltest 2.5
+package require ilro::blocks
+namespace import -force tcltest::test
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+# deck text
+
+test deck-1 {header and netlist come first, the title stays on top} -body {
+    set lines [split [ilro::blocks::deck_text [file join $cases block_deck.sp] /h/header.spice /n/cells.spice /root] \n]
+    lrange $lines 0 2
+} -result {{ilro test deck for the block runner} {.include /h/header.spice} {.include /n/cells.spice}}
+
+test deck-2 {relative includes are taken from the root} -body {
+    set text [ilro::blocks::deck_text [file join $cases block_deck.sp] /h/header.spice /n/cells.spice /root]
+    regexp -line {^\.include /root/ip/ilro\.spice$} $text
+} -result 1
+
+test deck-3 {parameters follow the body, and the deck ends once} -body {
+    set text [ilro::blocks::deck_text [file join $cases block_deck.sp] h n /root {fref 24e6}]
+    set lines [split [string trim $text] \n]
+    list [lrange $lines end-1 end] [regexp -all -line {^\.end$} $text]
+} -result {{{.param fref=24e6} .end} 1}
+
+test deck-4 {a missing deck fails} -body {
+    ilro::blocks::deck_text [file join $cases no_such_deck.sp] h n /root
+} -returnCodes error -match glob -result {*is missing}
+
+test deck-5 {a deck without a title line fails} -setup {
+    set path [file join [tcltest::temporaryDirectory] untitled.sp]
+    set channel [open $path w]
+    puts $channel ".include x.spice\n.end"
+    close $channel
+} -body {
+    ilro::blocks::deck_text $path h n /root
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*no title line}
+
+# printed figures
+
+test figures-1 {name = number lines, other lines ignored} -body {
+    ilro::blocks::figures "Circuit: x\nsource_mid_ua = 10.05\nnote: text\ncharge_pct = -9.9e1\n"
+} -result {source_mid_ua 10.05 charge_pct -99.0}
+
+test figures-2 {a figure that is not a number fails} -body {
+    ilro::blocks::figures "period_ns = period\n"
+} -returnCodes error -match glob -result {*not a number}
+
+test require-1 {figures come back in the order asked} -body {
+    ilro::blocks::require {b 2.0 a 1.0} {a b} "bench"
+} -result {1.0 2.0}
+
+test require-2 {a missing figure fails} -body {
+    ilro::blocks::require {a 1.0} {a vtrip_hi_v} "the comp_trip bench"
+} -returnCodes error -result {the comp_trip bench printed no vtrip_hi_v}
+

@@ -1,0 +1,1 @@
+set known_misses {}
