@@ -229,3 +229,21 @@ the two rings' contact rows did not line up (licon.2, 23 errors), so every
 device beside a matched row has a ring of its own. A same-net notch between a
 via1 pad and a via2 pad on one 0.26 um track broke met2.2, and the tracks are
 drawn 0.34 um tall.
+
+Lock held through slips at the edge of the 3x range
+---------------------------------------------------
+
+Just outside the 3x lock range with sinusoidal injection (2.656% detuning,
+lockdet bench, case edge_3x_outside_sine), the model's clk slips by one ref
+cycle about every 240 clk cycles, and lock stayed high through 13 of the 25
+slips and for 4639 of 6000 cycles. Locked to a ref at N times its frequency,
+the oscillator has N stable phases one ref cycle apart, so a slip near the
+range edge moves the error by one edge, not by N. From an error of 0 or -1 a
+single slip stays within plus or minus 1, and because each read of the count
+may be one short, no rule on the count alone can tell such a slip from a
+locked clk without dropping lock on locked clks too. The detector still
+catches any drift of three ref cycles within its qualification, which covers
+every slip of 1% or more. Square injection (the model's default) slips every
+31 cycles at its range edge and never reads as locked there. Not fixed: the
+rule that lock falls at every slip needs a measure of phase finer than one ref
+edge.

@@ -1,1 +1,2 @@
 package ifneeded ilro::measure 1.0 [list source [file join $dir measure.tcl]]
+package ifneeded ilro::logic 1.0 [list source [file join $dir logic.tcl]]
