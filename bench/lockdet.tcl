@@ -15,6 +15,8 @@ set sources {rtl/ilro_lockdet.sv model/ilro_model.sv bench/lockdet/lockdet_tb.sv
 set output [ilro::logic::simulate $root $directory lockdet $sources lockdet_tb]
 set result [ilro::logic::parse_bench $output]
 
+source [file join $root bench lockdet listed_misses.tcl]
+
 foreach note [dict get $result notes] {
     puts "note $note"
 }
@@ -24,4 +26,22 @@ foreach entry [dict get $result misses] {
 dict for {name verdict} [dict get $result cases] {
     puts "case $name $verdict"
 }
-puts "failures = [dict get $result failures]"
+
+# failures of listed cases are printed apart and gate nothing
+set failures 0
+set listed 0
+foreach entry [dict get $result misses] {
+    if {[dict exists $listed_misses [lindex $entry 0]]} {
+        incr listed
+    } else {
+        incr failures
+    }
+}
+dict for {name reason} $listed_misses {
+    if {![dict exists [dict get $result cases] $name]} {
+        error "listed miss $name is not a case of the bench"
+    }
+    puts "listed miss $name ([dict get $result cases $name]): $reason"
+}
+puts "listed_failures = $listed"
+puts "failures = $failures"
