@@ -433,3 +433,59 @@ test wrdata-short-1 {a line with a missing field fails} -setup {
 test column-1 {a missing column fails and names the ones there} -body {
     column [dict create time {0 1}] v(ref)
 } -returnCodes error -result {no column 'v(ref)' (have: time)}
+
+# lock detector beside the transistors
+
+# clk of 125 ns from 0.5 us for cycles periods after an enable at 1.5 us,
+# with lock high over each {start stop} pair of output cycles
+proc detect_case {lock_spans {cycles 152}} {
+    set period 125e-9
+    set enable 1.5e-6
+    set rises [series 0.5e-6 $period [expr {8 + $cycles}]]
+    set falls {}
+    foreach time $rises {
+        lappend falls [expr {$time + $period / 2}]
+    }
+    set lock_rises {}
+    set lock_falls {}
+    foreach span $lock_spans {
+        lassign $span first last
+        lappend lock_rises [expr {$enable + $first * $period + 2e-9}]
+        if {$last ne ""} {
+            lappend lock_falls [expr {$enable + $last * $period + 2e-9}]
+        }
+    }
+    set stop [expr {[lindex $rises end] + $period / 4}]
+    set table [lock_table [clock_points $rises $falls 1.8] [clock_points $lock_rises $lock_falls 1.8] $stop 0]
+    dict set table v(lock) [dict get $table v(ref)]
+    return [list $table $enable $stop]
+}
+
+proc detect_of {lock_spans args} {
+    lassign [detect_case $lock_spans {*}$args] table enable stop
+    dict create {*}[lock_detect_figures $table $enable $stop 1.8 125e-9]
+}
+
+test lock-detect-1 {the edge before lock rises is its cycle} -body {
+    dict get [detect_of {{114 {}}}] lock_cycle
+} -result 114
+
+test lock-detect-2 {lock that never rises reads one past the run} -body {
+    detect_of {}
+} -result {lock_cycle 151 lock_falls 0}
+
+test lock-detect-3 {each fall after the rise is counted} -body {
+    dict get [detect_of {{100 110} {120 130} {140 {}}}] lock_falls
+} -result 2
+
+test lock-detect-4 {a rise after cycle 150 is not a rise} -body {
+    dict get [detect_of {{151 {}}} 160] lock_cycle
+} -result 151
+
+test lock-detect-5 {lock high at the enable fails} -body {
+    detect_of {{-2 {}}}
+} -returnCodes error -match glob -result {lock is * at the injection enable*}
+
+test lock-detect-6 {fewer than 150 cycles fail} -body {
+    detect_of {{114 {}}} 120
+} -returnCodes error -match glob -result {clock stopped*}

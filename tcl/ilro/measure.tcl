@@ -5,7 +5,8 @@ namespace eval ilro::measure {
     namespace export read_wrdata column edges periods mean duty_pct \
         ref_phase phase_error_pct lock_cycles check_running average \
         integrate_psd jitter_terms jitter_ps settled_period start_time \
-        lock_figures freerun_figures en_start_figures
+        lock_figures freerun_figures en_start_figures \
+        lock_detect_figures
 }
 
 # wrdata files
@@ -414,4 +415,63 @@ proc ilro::measure::en_start_figures {table ramp_end vdd {low_min 1e-6}} {
         freq_mhz [expr {1e-6 / $period}] \
         en_start_ns [expr {1e9 * [start_time $rising $en_rise $period]}] \
         idd_en_low_ua [expr {-1e6 * $off}]]
+}
+
+# Figures of the lock detector beside the transistors. lock_cycle is the
+# output cycle after the enable whose clk edge raised lock, or one more than
+# the cycles run when lock never rose; lock_falls counts the falls after
+# that. The bridges put lock about 2 ns after its clk edge, so the edge that
+# raised it is the last one before the rise.
+proc ilro::measure::lock_detect_figures {table enable_time end_time vdd period {cycles 150}} {
+    set times [column $table time]
+    set level [expr {$vdd / 2.0}]
+    set hysteresis [expr {$vdd / 10.0}]
+    set clk_rising [edges $times [column $table v(clk)] $level rise $hysteresis]
+    set after [lrange [check_running $clk_rising $enable_time $end_time $period $cycles] 0 [expr {$cycles - 1}]]
+    set window_end [lindex $after end]
+
+    set lock [column $table v(lock)]
+    set at_enable [sample_at $times $lock $enable_time]
+    if {$at_enable > $level} {
+        error [format "lock is %.3g V at the injection enable, while reset was held" $at_enable]
+    }
+
+    set rises {}
+    foreach time [edges $times $lock $level rise] {
+        if {$time > $enable_time && $time <= $window_end} {
+            lappend rises $time
+        }
+    }
+    if {[llength $rises] == 0} {
+        return [dict create lock_cycle [expr {$cycles + 1}] lock_falls 0]
+    }
+    set first_rise [lindex $rises 0]
+    set lock_cycle 0
+    foreach time $after {
+        if {$time < $first_rise} {
+            incr lock_cycle
+        }
+    }
+    set falls 0
+    foreach time [edges $times $lock $level fall] {
+        if {$time > $first_rise && $time <= $window_end} {
+            incr falls
+        }
+    }
+    return [dict create lock_cycle $lock_cycle lock_falls $falls]
+}
+
+# Value of a sampled waveform at the last point at or before time.
+proc ilro::measure::sample_at {times values time} {
+    set result {}
+    foreach sample_time $times value $values {
+        if {$sample_time > $time} {
+            break
+        }
+        set result $value
+    }
+    if {$result eq ""} {
+        error "no sample at or before [expr {1e9 * $time}] ns"
+    }
+    return $result
 }

@@ -1,0 +1,18 @@
+export DESIGN_NAME = ilro_lockdet
+export PLATFORM    = sky130hd
+
+FLOW_CONFIG_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+
+export VERILOG_FILES = $(FLOW_CONFIG_DIR)/../rtl/ilro_lockdet.sv
+export SDC_FILE      = $(FLOW_CONFIG_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# repair and timing at the slowest and fastest Liberty of the kit
+CORNER_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(CORNER_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(CORNER_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.60
