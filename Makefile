@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 CELLS := $(basename $(notdir $(wildcard layout/ilro_*.tcl)))
 
-.PHONY: sim test check pending lock blocks layout pictures
+.PHONY: sim test check pending lock blocks layout pictures plots
 
 sim:
 	$(SIGNOFF) sim signoff/ilro.toml lock --corner $(CORNER) --at harmonic=3 --at detune_pct=1
@@ -55,3 +55,11 @@ pictures: $(CELLS:%=doc/%.png)
 
 doc/%.png: build/gds/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# datasheet curves: a supply and temperature sweep at tt, then the model, agreement and lock_detect
+# runs of the last signoff run of signoff/ilro.toml
+SIGNOFF_RUN ?= build/signoff/ilro
+plots: pictures
+	command -v gnuplot >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+	$(SIGNOFF) sim $(CROSSINGS) freerun --corner tt_027C_1v80 --at vdd=1.62,1.8,1.98 --at temp=-40,27,105 --samples 0 --out runs/plots/freerun
+	tclsh doc/plots.tcl runs/plots/freerun $(SIGNOFF_RUN)

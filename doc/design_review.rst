@@ -6,7 +6,10 @@ They worked concrete cases through it by hand and with small cycle scripts,
 and ran no circuit simulation. A second reading of the plan and the
 specification added cases S1 and S2. The table keeps each failing case, its
 severity, the fix (or the reason for none) and the test or run that covers it.
-Where the cover is not built yet, the case stands in ``signoff/pending``.
+Cases R12 to R16 and D1 to D4 come from the review of the whole circuit
+on the schematic and of the changed plan, and case L1 from the lock
+detector's own bench. Where the cover is not built yet, the case stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,16 +100,18 @@ Where the cover is not built yet, the case stands in ``signoff/pending``.
      - Moderate
      - The published case takes a 4.1 ns loop delay from its published
        period.
-     - Not built yet: a model test that the published case runs free at
-       5.42 MHz within 0.5% (pending with the model).
+     - ``bench/published.tcl`` exits with an error unless the published
+       case runs free at 5.42 MHz within 0.5% (it runs at 5.420 MHz), and
+       Tcl test ``model-steps-1``.
    * - R9
      - Four windows of 32 cycles do not fit the lock run, and an exact count
        drops lock at the edge of the range.
      - Moderate
-     - Windows of 8 cycles, N x 8 +- 1 per window and N x 32 +- 1 over
-       four, a Gray counter of at least 8 bits.
-     - Not built yet: the lock detector's bench and the main decks' print
-       of lock (pending).
+     - Windows of 8 cycles, an 8-bit Gray count of ref edges, and an error
+       accumulated over the qualification within +-1 (S1, D2).
+     - Cases ``edge_3x_inside`` and ``edge_3x_inside_sine`` of the lock
+       detector's bench (lock rises and stays with the clk edge within 3 ns
+       of a ref edge), and the lock_detect bench beside the transistors.
    * - R10
      - A failed first-pass measure, or a sample that changed between passes,
        puts a detuned run at the wrong frequency.
@@ -132,9 +137,12 @@ Where the cover is not built yet, the case stands in ``signoff/pending``.
      - Serious
      - The detector accumulates the count error from the first good window
        without restarting it, drops lock when the total leaves +-1, and
-       raises it only after several hundred cycles inside.
-     - Not built yet: a 1% slip with injection off on the detector's bench
-       (pending with the detector).
+       raises it only after Q(N) windows inside (D2).
+     - Cases ``slip_1x_fast``, ``slip_1x_slow``, ``slip_3x_fast`` and
+       ``slip_3x_slow`` of the lock detector's bench (5000 cycles each,
+       lock never rises), and the planted fault ``lockdet_error_restart``,
+       which restarts the error every window and must fail
+       ``logic_bench``.
    * - S2
      - Both comparators are one cell with vc on opposite inputs, so a common
        offset moves the trips apart: 15 mV each puts the slow crossing at
@@ -207,3 +215,45 @@ Where the cover is not built yet, the case stands in ``signoff/pending``.
        or low.
      - ``free_running_ref_stopped`` and ``duty_ref_stopped`` at codes 2 and
        7.
+   * - D2
+     - A qualification of 512 cycles ends about 530 cycles after the
+       injection enable, while the lock deck stops 72 cycles after it, so
+       the detector never runs beside the transistors.
+     - Serious
+     - The qualification depends on N: Q(N) = 38, 13 and 8 windows of 8
+       cycles at N = 1, 3 and 5, which still catches every slip of 1% or
+       more. A bench of its own runs the detector through d_cosim beside
+       the transistors for 150 cycles at 3x and 1%.
+     - The rows ``lock_detect_rise`` and ``lock_detect_hold`` at every
+       corner, and the detector's slip cases.
+   * - D3
+     - With the bracket's ends at hm/1.2 and hm/0.8, four of the six runs
+       go on the ends and a perfect model proves exactly 20%.
+     - Serious
+     - The ends go at hm/1.1 and hm/0.9, which prove 10% when they hold; an
+       end that fails moves to hm/1.2 or hm/0.8 with the run left. The
+       error is relative to the transistors.
+     - ``bench/agreement.tcl``, which prints both brackets and the error
+       that each proves, at every corner.
+   * - D4
+     - The plot of the transistors' half-range against injection code had
+       no runs behind it beyond code 2.
+     - Moderate
+     - The curve is the model's at every code, with the transistors'
+       brackets at code 2 and 3x from the agreement bench.
+     - ``doc/half_range.png`` from ``make plots``.
+   * - L1
+     - At 3x and 5x the locked oscillator has N stable phases one ref cycle
+       apart, so a slip near the edge of the range moves the count error by
+       one edge, not by N. Just outside the 3x range with sinusoidal
+       injection the oscillator slips once every 240 cycles or so, the
+       one-count uncertainty of each read hides a single slip, and lock
+       requalifies between slips (high in 4639 of 6000 cycles).
+     - Moderate
+     - None in the detector: no rule on the edge count alone tells one
+       slip of one edge from a locked clk whose reads differ by one. Every
+       drift of 1% or more is still caught, and with the square injection
+       that the transconductor gives the slips just outside the range come
+       every 32 cycles and lock never rises.
+     - Case ``edge_3x_outside_sine`` of the detector's bench, kept as a
+       listed miss; ``edge_3x_outside`` (square) passes.

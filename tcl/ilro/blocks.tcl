@@ -72,35 +72,46 @@ proc ilro::blocks::require {figures names what} {
     return [lmap name $names {dict get $figures $name}]
 }
 
-# Runs a deck in its own folder under directory and returns what ngspice
-# printed. A run that exits non-zero or reports an error fails.
-proc ilro::blocks::run_deck {directory name text} {
+# Starts a deck in its own folder under directory and returns the folder.
+# ngspice runs in the background, and its exit status lands in the file
+# status when it ends.
+proc ilro::blocks::start_deck {directory name text} {
     set folder [file join $directory $name]
     file mkdir $folder
-    set deck [file join $folder $name.sp]
-    set channel [open $deck w]
+    set channel [open [file join $folder $name.sp] w]
     puts -nonewline $channel $text
     close $channel
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    try {
-        set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
-    } finally {
-        cd $here
+    file delete [file join $folder status]
+    exec sh -c {cd "$1" && ngspice -b "$2.sp" > run.log 2>&1; echo $? > status} sh $folder $name &
+    return $folder
+}
+
+# Waits for the run in folder to end and returns what ngspice printed. A
+# run that exits non-zero or reports an error fails.
+proc ilro::blocks::finish_deck {folder} {
+    set status [file join $folder status]
+    while {![file exists $status] || [file size $status] == 0} {
+        after 1000
     }
-    set channel [open $log r]
+    set channel [open $status r]
+    set code [string trim [read $channel]]
+    close $channel
+    set channel [open [file join $folder run.log] r]
     set output [read $channel]
     close $channel
-    if {$failed} {
-        error "ngspice failed on $deck: [string range $message 0 200]"
+    if {$code ne "0"} {
+        error "ngspice exited with $code in $folder"
     }
     foreach line [split $output \n] {
         if {[regexp {^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|Unable to open} $line]} {
-            error "ngspice on $deck: $line"
+            error "ngspice in $folder: $line"
         }
     }
     return $output
+}
+
+proc ilro::blocks::run_deck {directory name text} {
+    return [finish_deck [start_deck $directory $name $text]]
 }
 
 # block parameters of the model
@@ -112,24 +123,30 @@ proc ilro::blocks::run_deck {directory name text} {
 # load on vc. The injection's charge per half period is measured at each
 # harmonic's input frequency with code 2.
 proc ilro::blocks::model_parameters {directory header netlist root {harmonics {1 3 5}}} {
-    set run [list apply {{directory header netlist root name deck parameters} {
+    set start [list apply {{directory header netlist root name deck parameters} {
         set text [ilro::blocks::deck_text [file join $root $deck] $header $netlist $root $parameters]
-        return [ilro::blocks::figures [ilro::blocks::run_deck $directory $name $text]]
+        return [ilro::blocks::start_deck $directory $name $text]
     }} $directory $header $netlist $root]
+    set finish {apply {{folder} {ilro::blocks::figures [ilro::blocks::finish_deck $folder]}}}
+
+    # pump, comparators and the whole loop side by side
+    set pump_run [{*}$start cp bench/blocks/cp.sp {}]
+    set trip_run [{*}$start comp_trip bench/blocks/comp_trip.sp {}]
+    set loop_run [{*}$start loop_delay bench/blocks/loop_delay.sp {}]
 
     # charge pump over the swing
-    set pump [{*}$run cp bench/blocks/cp.sp {}]
+    set pump [{*}$finish $pump_run]
     set source [require $pump {source_lo_ua source_mid_ua source_hi_ua} "the cp bench"]
     set sink [require $pump {sink_lo_ua sink_mid_ua sink_hi_ua} "the cp bench"]
     set i_up [expr {1e-6 * ([tcl::mathop::+ {*}$source] / 3.0)}]
     set i_dn [expr {1e-6 * ([tcl::mathop::+ {*}$sink] / 3.0)}]
 
     # comparator trip points
-    set trips [{*}$run comp_trip bench/blocks/comp_trip.sp {}]
+    set trips [{*}$finish $trip_run]
     lassign [require $trips {vtrip_hi_v vtrip_lo_v} "the comp_trip bench"] v_th_h v_th_l
 
     # whole loop: delays, period and slopes of vc
-    set loop [{*}$run loop_delay bench/blocks/loop_delay.sp {}]
+    set loop [{*}$finish $loop_run]
     lassign [require $loop {loop_delay_hi_ns loop_delay_lo_ns period_ns slope_up_v_per_us slope_down_v_per_us} \
         "the loop_delay bench"] delay_hi delay_lo period slope_up slope_down
     foreach value [list $period $slope_up $slope_down] {
@@ -145,9 +162,12 @@ proc ilro::blocks::model_parameters {directory header netlist root {harmonics {1
     set result [dict create f_free $f_free]
 
     # transconductor at each harmonic's input frequency
+    set runs {}
     foreach harmonic $harmonics {
-        set injection [{*}$run inj_h$harmonic bench/blocks/inj.sp [dict create fref [expr {$harmonic * $f_free}] code 2]]
-        lassign [require $injection {charge_pct iavg_ua} "the inj bench"] charge iavg
+        lappend runs [{*}$start inj_h$harmonic bench/blocks/inj.sp [dict create fref [expr {$harmonic * $f_free}] code 2]]
+    }
+    foreach harmonic $harmonics run $runs {
+        lassign [require [{*}$finish $run] {charge_pct iavg_ua} "the inj bench"] charge iavg
         dict set result $harmonic [dict merge $common [dict create q_half [expr {$charge / 100.0}] i_err [expr {1e-6 * $iavg}]]]
     }
     return $result
@@ -156,19 +176,11 @@ proc ilro::blocks::model_parameters {directory header netlist root {harmonics {1
 # lock runs
 
 # Starts one run of the lock deck at harmonic and detuning in its own
-# folder and returns the folder. ngspice runs in the background, and the
-# exit status lands in the file status when it ends.
+# folder and returns the folder.
 proc ilro::blocks::start_lock_run {directory name header netlist root harmonic detune} {
-    set folder [file join $directory $name]
-    file mkdir $folder
     set text [deck_text [file join $root bench/lock.sp] $header $netlist $root \
         [dict create harmonic $harmonic detune_pct [format %.6f $detune]]]
-    set channel [open [file join $folder lock.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-    file delete [file join $folder status]
-    exec sh -c {cd "$1" && ngspice -b lock.sp > run.log 2>&1; echo $? > status} sh $folder &
-    return $folder
+    return [start_deck $directory $name $text]
 }
 
 # Waits for every folder's run to end and returns a list of 1 (locked) or
@@ -177,24 +189,7 @@ proc ilro::blocks::start_lock_run {directory name header netlist root harmonic d
 proc ilro::blocks::finish_lock_runs {folders} {
     set verdicts {}
     foreach folder $folders {
-        set status [file join $folder status]
-        while {![file exists $status] || [file size $status] == 0} {
-            after 2000
-        }
-        set channel [open $status r]
-        set code [string trim [read $channel]]
-        close $channel
-        set channel [open [file join $folder run.log] r]
-        set output [read $channel]
-        close $channel
-        if {$code ne "0"} {
-            error "ngspice exited with $code in $folder"
-        }
-        foreach line [split $output \n] {
-            if {[regexp {^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small} $line]} {
-                error "ngspice in $folder: $line"
-            }
-        }
+        finish_deck $folder
         set figures [ilro::measure::lock_run_figures $folder]
         lappend verdicts [expr {[dict get $figures phase_error_pct] <= 5.0}]
     }
