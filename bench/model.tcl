@@ -16,6 +16,8 @@ puts [format "v_th_l_v = %.6g" [dict get $typical v_th_l]]
 puts [format "c_vc_ff = %.6g" [expr {1e15 * [dict get $typical c]}]]
 puts [format "t_d_h_ns = %.6g" [expr {1e9 * [dict get $typical t_d_h]}]]
 puts [format "t_d_l_ns = %.6g" [expr {1e9 * [dict get $typical t_d_l]}]]
+puts [format "tau_c_h_ns = %.6g" [expr {1e9 * [dict get $typical tau_c_h]}]]
+puts [format "tau_c_l_ns = %.6g" [expr {1e9 * [dict get $typical tau_c_l]}]]
 foreach harmonic {1 3 5} {
     puts [format "q_half_h%d_pct = %.6g" $harmonic [expr {100 * [dict get $parameters $harmonic q_half]}]]
 }

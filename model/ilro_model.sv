@@ -22,6 +22,8 @@ module ilro_model #(
     i_unit = 0.625e-6,
     q_half = 1.0,
     i_err = 0.0,
+    tau_c_h = 0.0,
+    tau_c_l = 0.0,
     parameter integer shape = 0
 ) (
     input logic en,
@@ -93,7 +95,23 @@ module ilro_model #(
         return vc + (i_cp * (t - t_last) + q_in(t_last, t)) / c;
     endfunction
 
+    // comparator inputs
+    // Each comparator sees vc through a first-order lag tau_c, so charge that arrives near its
+    // crossing moves the decision only in part. Exact on each linear segment of vc.
+    real v_f_h = 0.0;
+    real v_f_l = 0.0;
+
+    function automatic real lagged(input real v_f_0, input real tau_c, input real t);
+        real m;
+        if (tau_c <= 0.0)
+            return v_at(t);
+        m = (i_cp + seg_i_sq) / c;
+        return v_at(t) - m * tau_c + (v_f_0 - vc + m * tau_c) * $exp(-(t - t_last) / tau_c);
+    endfunction
+
     task automatic advance();
+        v_f_h = lagged(v_f_h, tau_c_h, now());
+        v_f_l = lagged(v_f_l, tau_c_l, now());
         vc = v_at(now());
         t_last = now();
         seg_i_sq = i_sq;
@@ -146,6 +164,35 @@ module ilro_model #(
         return right;
     endfunction
 
+    // Time from t_last until the lagged input v_f reaches v_th in direction dir, or -1 if it
+    // does not within the horizon: stepped in tau_c/4, then bisected.
+    function automatic real lagged_crossing(input real v_th, input real dir, input real tau_c,
+                                            input real v_f_0);
+        real step, horizon, left, right, middle;
+        if (tau_c <= 0.0)
+            return crossing(v_th, dir);
+        if (dir * (v_f_0 - v_th) >= 0.0)
+            return 0.0;
+        step = 0.25 * tau_c;
+        horizon = 16.0 * T_nat;
+        left = 0.0;
+        right = step;
+        while (dir * (lagged(v_f_0, tau_c, t_last + right) - v_th) < 0.0) begin
+            if (right > horizon)
+                return -1.0;
+            left = right;
+            right = right + step;
+        end
+        while (right - left > `ILRO_MODEL_TOL) begin
+            middle = 0.5 * (left + right);
+            if (dir * (lagged(v_f_0, tau_c, t_last + middle) - v_th) < 0.0)
+                left = middle;
+            else
+                right = middle;
+        end
+        return right;
+    endfunction
+
     // Wait until t_end (seconds, or forever when negative) or until the input current changes.
     // Returns 1 when t_end was reached.
     task automatic wait_until(input real t_end, output bit reached);
@@ -170,7 +217,8 @@ module ilro_model #(
         bit reached;
         reached = 0;
         while (!reached && en) begin
-            tau = crossing(v_th, dir);
+            tau = dir > 0.0 ? lagged_crossing(v_th, dir, tau_c_h, v_f_h)
+                            : lagged_crossing(v_th, dir, tau_c_l, v_f_l);
             wait_until(tau < 0.0 ? -1.0 : t_last + tau, reached);
         end
     endtask
@@ -196,7 +244,11 @@ module ilro_model #(
     real T_m = 0.0;
     real t_d = 0.0;
 
-    initial clk = 1'b0;
+    initial begin
+        clk = 1'b0;
+        if (shape == 1 && (tau_c_h > 0.0 || tau_c_l > 0.0))
+            $fatal(1, "the comparators' input lag is solved for the square input only");
+    end
 
     always begin : cycle
         clk = 1'b0;

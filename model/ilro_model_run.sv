@@ -12,6 +12,8 @@ module ilro_model_run;
     parameter real i_unit = 0.625e-6;
     parameter real q_half = 1.0;
     parameter real i_err = 0.0;
+    parameter real tau_c_h = 0.0;
+    parameter real tau_c_l = 0.0;
     parameter integer shape = 0;
 
     logic en = 1'b0;
@@ -22,7 +24,7 @@ module ilro_model_run;
     ilro_model #(
         .i_up(i_up), .i_dn(i_dn), .v_th_h(v_th_h), .v_th_l(v_th_l), .c(c),
         .t_d_h(t_d_h), .t_d_l(t_d_l), .i_unit(i_unit), .q_half(q_half), .i_err(i_err),
-        .shape(shape)
+        .tau_c_h(tau_c_h), .tau_c_l(tau_c_l), .shape(shape)
     ) dut (
         .en(en), .ref_in(ref_in), .code(code), .clk(clk)
     );

@@ -55,3 +55,32 @@ test require-2 {a missing figure fails} -body {
     ilro::blocks::require {a 1.0} {a vtrip_hi_v} "the comp_trip bench"
 } -returnCodes error -result {the comp_trip bench printed no vtrip_hi_v}
 
+
+# comparator input lag
+
+proc lag_shift {tau offset} {
+    expr {1.0 - exp($offset / $tau - 1.0)}
+}
+
+test lag-1 {shifts of a first-order lag of 3 ns give back 3 ns} -body {
+    set tau [ilro::blocks::lag_from_shifts 2.0 [lag_shift 3.0 0.0] [lag_shift 3.0 2.0]]
+    expr {abs($tau - 3.0) < 1e-9}
+} -result 1
+
+test lag-2 {a longer lag keeps more of the late step, in both orders} -body {
+    set short [ilro::blocks::lag_from_shifts 2.0 [lag_shift 2.5 0.0] [lag_shift 2.5 2.0]]
+    set long [ilro::blocks::lag_from_shifts 2.0 [lag_shift 5.0 0.0] [lag_shift 5.0 2.0]]
+    list [expr {abs($short - 2.5) < 1e-9}] [expr {abs($long - 5.0) < 1e-9}]
+} -result {1 1}
+
+test lag-3 {a late step that moves nothing bounds the lag at its offset} -body {
+    ilro::blocks::lag_from_shifts 2.0 0.3 0.0
+} -result 2.0
+
+test lag-4 {a step at the crossing that moves nothing fails} -body {
+    ilro::blocks::lag_from_shifts 2.0 0.0 0.1
+} -returnCodes error -match glob -result {*not forward}
+
+test lag-5 {a late step that moves as much as an early one fails} -body {
+    ilro::blocks::lag_from_shifts 2.0 0.3 0.3
+} -returnCodes error -match glob -result {*as much as one at it}

@@ -73,6 +73,28 @@ test model-start-1 {first charge runs from vc = 0, so the first high time is lon
         [expr {[relative [expr {$first_fall - $first_rise}] [expr {1e-12 * 1.2 / 10e-6 + 3e-9}]] <= 0.001}]
 } -result {1 1}
 
+# comparator input lag
+
+test model-lag-1 {a comparator input lag tau_c adds tau_c at each threshold} -body {
+    set params [with $square tau_c_h 2e-9 tau_c_l 2e-9]
+    set period [dict get [ilro::model::free_times $params $model_scratch] period]
+    set expected [expr {2 * 1e-12 * 0.6 / 10e-6 + 2 * (3e-9 + 5e-9 + 2e-9 + 2e-9)}]
+    expr {[relative $period $expected] <= 0.001}
+} -result 1
+
+test model-lag-2 {each comparator's lag adds to its own threshold, i_up larger} -body {
+    set params [with $square i_up 20e-6 i_dn 10e-6 tau_c_h 4e-9 tau_c_l 1e-9]
+    set times [ilro::model::free_times $params $model_scratch]
+    set high [expr {(1e-12 * 0.6 + 10e-6 * (5e-9 + 1e-9)) / 20e-6 + 3e-9 + 4e-9}]
+    set low [expr {(1e-12 * 0.6 + 20e-6 * (3e-9 + 4e-9)) / 10e-6 + 5e-9 + 1e-9}]
+    list [expr {[relative [dict get $times high] $high] <= 0.001}] \
+        [expr {[relative [dict get $times low] $low] <= 0.001}]
+} -result {1 1}
+
+test model-lag-3 {the sinusoid takes no comparator lag} -body {
+    ilro::model::free_times [with $square shape 1 tau_c_h 1e-9] $model_scratch
+} -returnCodes error -match glob -result {*}
+
 # injection
 
 test model-code-zero-1 {code 0 never locks at 1% detuning, 1x and 3x, either side} -body {

@@ -1,8 +1,8 @@
 ilro_comp delay on a 10 mV/ns ramp of vc, with the latch as load
 * the ramp waits 380 ns after en for the ladder taps to settle from vdd (tau about 40 ns),
 * and overshoots by 150 mV because the comparator inputs slow it below 10 mV/ns
-.param tstart = 400n
-.param trise = {tstart + (2*vdd/3 + 0.15)*100n}
+.param tstart = 400n islope = 10u
+.param trise = {tstart + (2*vdd/3 + 0.15)*1p/islope}
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 iref vdd iref 10u
@@ -10,10 +10,10 @@ rref vdd iref 20meg
 xbias vdd 0 iref en nb nc pb pc ilro_bias
 xladder vdd 0 en vhi vlo ilro_ladder
 
-* vc: 10 uA into 1 pF, up past vhi, then down past vlo
+* vc: 10 uA (islope) into 1 pF, up past vhi, then down past vlo
 cvc vc 0 1p
 rvc vc 0 1g
-ivc 0 vc pwl(0 0 {tstart} 0 {tstart+0.01n} 10u {trise} 10u {trise+0.01n} -10u {tstart+400n} -10u)
+ivc 0 vc pwl(0 0 {tstart} 0 {tstart+0.01n} {islope} {trise} {islope} {trise+0.01n} {-islope} {tstart+400n} {-islope})
 
 xhi vdd 0 en vc vhi outh nb pb ilro_comp
 xlo vdd 0 en vlo vc outl nb pb ilro_comp
@@ -30,7 +30,7 @@ cout clkout 0 5f
 
 .control
 save v(vdd) v(vc) v(vhi) v(vlo) v(outh) v(outl) v(up) v(dn)
-tran 10p 660n 0 20p
+tran 10p 760n 0 20p
 let half = v(vdd)[0]/2
 set half = $&half
 

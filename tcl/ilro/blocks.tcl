@@ -133,6 +133,7 @@ proc ilro::blocks::model_parameters {directory header netlist root {harmonics {1
     set pump_run [{*}$start cp bench/blocks/cp.sp {}]
     set trip_run [{*}$start comp_trip bench/blocks/comp_trip.sp {}]
     set loop_run [{*}$start loop_delay bench/blocks/loop_delay.sp {}]
+    set lag_run [{*}$start comp_lag bench/blocks/comp_lag.sp {}]
 
     # charge pump over the swing
     set pump [{*}$finish $pump_run]
@@ -157,8 +158,20 @@ proc ilro::blocks::model_parameters {directory header netlist root {harmonics {1
     set c [expr {0.5 * ($i_up / (1e6 * $slope_up) + $i_dn / (1e6 * $slope_down))}]
     set f_free [expr {1e9 / $period}]
 
+    # comparator input lags, and the rest of the loop delay as a fixed delay
+    set lag [{*}$finish $lag_run]
+    lassign [require $lag {shift_hi_0_ns shift_hi_2_ns shift_lo_0_ns shift_lo_2_ns} "the comp_lag bench"] \
+        hi_0 hi_2 lo_0 lo_2
+    set tau_c_h [expr {1e-9 * [lag_from_shifts 2.0 $hi_0 $hi_2]}]
+    set tau_c_l [expr {1e-9 * [lag_from_shifts 2.0 $lo_0 $lo_2]}]
+    set t_d_h [expr {1e-9 * $delay_hi - $tau_c_h}]
+    set t_d_l [expr {1e-9 * $delay_lo - $tau_c_l}]
+    if {$t_d_h < 0 || $t_d_l < 0} {
+        error "a comparator's input lag exceeds the loop delay: fixed delays $t_d_h s and $t_d_l s"
+    }
+
     set common [dict create i_up $i_up i_dn $i_dn v_th_h $v_th_h v_th_l $v_th_l c $c \
-        t_d_h [expr {1e-9 * $delay_hi}] t_d_l [expr {1e-9 * $delay_lo}] i_unit 0.625e-6 shape 0]
+        t_d_h $t_d_h t_d_l $t_d_l tau_c_h $tau_c_h tau_c_l $tau_c_l i_unit 0.625e-6 shape 0]
     set result [dict create f_free $f_free]
 
     # transconductor at each harmonic's input frequency
@@ -171,6 +184,25 @@ proc ilro::blocks::model_parameters {directory header netlist root {harmonics {1
         dict set result $harmonic [dict merge $common [dict create q_half [expr {$charge / 100.0}] i_err [expr {1e-6 * $iavg}]]]
     }
     return $result
+}
+
+# Input lag (ns) of a comparator that decides when its input, vc through a first-order lag
+# tau, crosses the trip point. On a ramp, a small step at time t after vc's crossing moves the
+# decision by the step's share 1 - exp(t/tau - 1), so the shifts shift_0 at the crossing and
+# shift_t at offset t give tau. A step at offset t that moves nothing bounds tau at t.
+proc ilro::blocks::lag_from_shifts {offset shift_0 shift_t} {
+    if {$offset <= 0} {
+        error "the offset of the second step must be positive, not $offset"
+    }
+    if {$shift_0 <= 0} {
+        error "a step at the crossing moved the decision by $shift_0 ns, not forward"
+    }
+    set ratio [expr {max(0.0, double($shift_t) / $shift_0)}]
+    set share [expr {1.0 - exp(-1.0)}]
+    if {$ratio >= 1.0} {
+        error "a step $offset ns after the crossing moved the decision as much as one at it"
+    }
+    return [expr {$offset / (1.0 + log(1.0 - $ratio * $share))}]
 }
 
 # lock runs

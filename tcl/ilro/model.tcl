@@ -8,7 +8,8 @@ namespace eval ilro::model {
     variable iverilog iverilog
     variable vvp vvp
     variable defines {}
-    variable names {i_up i_dn v_th_h v_th_l c t_d_h t_d_l i_unit q_half i_err shape}
+    variable names {i_up i_dn v_th_h v_th_l c t_d_h t_d_l i_unit q_half i_err tau_c_h tau_c_l shape}
+    variable defaults {tau_c_h 0.0 tau_c_l 0.0}
     variable en_time 10e-9
 }
 
@@ -17,6 +18,8 @@ namespace eval ilro::model {
 # Checks a parameter dict and returns it in the order of names.
 proc ilro::model::checked {params} {
     variable names
+    variable defaults
+    set params [dict merge $defaults $params]
     foreach name $names {
         if {![dict exists $params $name]} {
             error "model parameter '$name' is missing"
