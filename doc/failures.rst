@@ -247,3 +247,39 @@ every slip of 1% or more. Square injection (the model's default) slips every
 31 cycles at its range edge and never reads as locked there. Not fixed: the
 rule that lock falls at every slip needs a measure of phase finer than one ref
 edge.
+
+Model lock range above the transistors'
+---------------------------------------
+
+With the loop delay as a pure delay after each threshold crossing, the model
+gave a 3x half-range of 4.10% at tt, while lock runs of the transistors
+locked at 3.42% and not at 3.73% on either side (agreement bench), so the
+bracket could prove no better than 20%, and at ff the transistors did not
+lock at hm/1.2. The transconductor was not the cause: its charge per half
+period is 99% to 104% of Itail Tin/2 with vc at either end of the swing, and
+an ideal square of 1.25 uA into vc in place of it still failed to lock at
+3.73%. A charge pulse into vc in the middle of a ramp moved every later clk
+edge by exactly Q/ICP (2.49 ns for 25 fC), so the loss lies at the
+crossings. A comparator that decides on an integrated overdrive, fitted to
+its delays on 8 uA and 12 uA ramps, took the model only to 3.95%. A 5 mV
+step into vc at the crossing moves the comparator's decision by 67% of the
+step's own time, and the same step 2 ns later by 28%, which is what a
+first-order lag of 2.9 ns at the comparator's input gives. The model now
+passes vc to each comparator through its measured lag (comp_lag bench) and
+keeps the rest of the loop delay fixed. Its 3x half-range is 3.32% at tt.
+
+Charge step of the lag bench moved the other crossing
+-----------------------------------------------------
+
+The first comp_lag bench gave the lower comparator negative shifts, because
+vc on that bench is an ideal integrator, so the step at the upper crossing
+stayed on vc and moved the lower crossing by 0.5 ns. Each step is now taken
+back 20 ns after its own decision.
+
+Failing Tcl cases reset the counts
+----------------------------------
+
+A test file that called tcltest's cleanupTests reset the pass and fail
+counts of the files sourced before it, so tests/all.tcl printed only the
+last file's counts. Test files no longer call it, and tests/all.tcl records
+every failing case by name and keeps the listed misses apart.
