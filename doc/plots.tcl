@@ -98,6 +98,7 @@ set output '@out'
 set xlabel 'injection code (Itail = code x ICP/16)'
 set ylabel 'lock half-range (% of input frequency)'
 set logscale y
+set yrange [0.5:60]
 set xrange [0.5:7.5]
 set grid
 set key top left
@@ -111,10 +112,11 @@ plot '@dir/half_range_1.dat' using 1:(($2+$3)/2) with linespoints title 'model, 
 set folder [only_folder [file join $signoff spec lock_detect tt_027C_1v80*]]
 set table [ilro::measure::read_wrdata [file join $folder lock_detect.dat]]
 set times [ilro::measure::column $table time]
-set vdd 1.8
-set clk [ilro::measure::edges $times [ilro::measure::column $table v(clk)] 0.9 rise 0.18]
-set ref [ilro::measure::edges $times [ilro::measure::column $table v(ref)] 0.9 rise 0.18]
-set enable [dict get [figures_of [file join $folder run.log]] enable_s]
+set channel [open [file join $folder lock_detect_free.txt] r]
+lassign [regexp -all -inline {\S+} [read $channel]] period enable harmonic vdd
+close $channel
+set clk [ilro::measure::edges $times [ilro::measure::column $table v(clk)] [expr {$vdd / 2}] rise [expr {$vdd / 10}]]
+set ref [ilro::measure::edges $times [ilro::measure::column $table v(ref)] [expr {$vdd / 2}] rise [expr {$vdd / 10}]]
 set after {}
 foreach time $clk {
     if {$time > $enable} {

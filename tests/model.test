@@ -97,6 +97,14 @@ test model-lag-3 {the sinusoid takes no comparator lag} -body {
 
 # injection
 
+test model-far-above-1 {far above the free frequency a running clk is not locked, not an error} -body {
+    set directory $model_scratch
+    set image [ilro::model::compile $square $directory]
+    set f_nat [ilro::model::free_frequency $square $directory]
+    ilro::model::locks $image $directory [expr {1.3 * $f_nat}] 1 2 [expr {1.0 / $f_nat}]
+} -result 0
+
+
 test model-code-zero-1 {code 0 never locks at 1% detuning, 1x and 3x, either side} -body {
     set f_nat [ilro::model::free_frequency $square $model_scratch]
     set errors {}

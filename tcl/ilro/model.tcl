@@ -202,9 +202,21 @@ proc ilro::model::lock_run {image directory f_in harmonic code period} {
     set output_period [expr {$harmonic / double($f_in)}]
     set t_stop [expr {$t_inj + 72.0 * $output_period + 20e-9}]
     set result [run $image $directory $f_in $t_inj $t_stop $code]
-    set after [ilro::measure::check_running [dict get $result clk_rise] $t_inj $t_stop $output_period]
+    set rising [dict get $result clk_rise]
+    if {[catch {ilro::measure::check_running $rising $t_inj $t_stop $output_period} after]} {
+        # Far above the free frequency the window of 72 input periods holds fewer clk cycles
+        # than the check asks for. A clk that still runs at about its own period there is
+        # slower than ref/N, so it is not locked; one that stopped is an error.
+        if {[catch {ilro::measure::check_running $rising $t_inj $t_stop $period 40 1.5}]} {
+            error $after
+        }
+        if {[llength $rising] < 2 || ([lindex $rising end] - [lindex $rising end-1]) <= 1.001 * $output_period} {
+            error $after
+        }
+        return [dict create slower 1]
+    }
     set phases [ilro::measure::ref_phase $after [dict get $result ref_rise] $harmonic]
-    return [dict create phase_error_pct [ilro::measure::phase_error_pct $phases 20] phases $phases]
+    return [dict create slower 0 phase_error_pct [ilro::measure::phase_error_pct $phases 20] phases $phases]
 }
 
 proc ilro::model::phase_error {params f_in harmonic {code 2} {directory ""}} {
@@ -214,6 +226,9 @@ proc ilro::model::phase_error {params f_in harmonic {code 2} {directory ""}} {
     set directory [scratch $directory]
     set image [compile $params $directory]
     set figures [lock_run $image $directory $f_in $harmonic $code [natural_period $params]]
+    if {[dict get $figures slower]} {
+        error "clk runs slower than ref/$harmonic and holds too few cycles for a phase error"
+    }
     return [dict get $figures phase_error_pct]
 }
 
@@ -267,5 +282,8 @@ proc ilro::model::half_range {params harmonic {code 2} {directory ""} {resolutio
 
 proc ilro::model::locks {image directory f_in harmonic code period} {
     set figures [lock_run $image $directory $f_in $harmonic $code $period]
+    if {[dict get $figures slower]} {
+        return 0
+    }
     return [expr {[dict get $figures phase_error_pct] <= 5.0}]
 }
