@@ -93,7 +93,10 @@ detector's own bench. Where the cover is not built yet, the case stands in
      - The agreement search brackets the model's figure with at most six runs
        a corner; the free passes are 1.5 us and 1 us long; faults aim at
        short rows.
-     - The wall time and CPU time of the whole CI run, recorded in the README.
+     - The wall time and CPU time of the whole CI run, recorded in the README:
+       52 min and 328 CPU minutes on 8 cores for commit 19028cc, over the aim,
+       because a lock run on the extracted core takes about 2.6 CPU minutes
+       (pending as ``ci_time``).
    * - R8
      - Without a loop delay the published oscillator runs at 5.95 MHz, not
        5.42 MHz, and both published lock cases fail.

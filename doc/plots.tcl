@@ -99,6 +99,7 @@ set xlabel 'injection code (Itail = code x ICP/16)'
 set ylabel 'lock half-range (% of input frequency)'
 set logscale y
 set yrange [0.5:60]
+set ytics (0.5, 1, 2, 5, 10, 20, 50)
 set xrange [0.5:7.5]
 set grid
 set key top left
