@@ -4,17 +4,7 @@ package require ilro::measure
 set directory $::env(SIGNOFF_DIR)
 
 # free period, injection enable, harmonic, supply
-set path [file join $directory lock_detect_free.txt]
-if {![file exists $path]} {
-    error "$path is missing: the free run before the enable did not finish"
-}
-set channel [open $path r]
-set fields [regexp -all -inline {\S+} [read $channel]]
-close $channel
-if {[llength $fields] != 4 || ![tcl::mathop::& {*}[lmap field $fields {string is double -strict $field}]]} {
-    error "$path does not hold a period, an enable time, a harmonic and a supply: '$fields'"
-}
-lassign $fields first_period enable_time harmonic vdd
+lassign [ilro::measure::read_free_pass [file join $directory lock_detect_free.txt]] first_period enable_time harmonic vdd
 
 # the detector's harmonic pins are tied for N = 3
 if {round($harmonic) != 3} {

@@ -113,9 +113,7 @@ plot '@dir/half_range_1.dat' using 1:(($2+$3)/2) with linespoints title 'model, 
 set folder [only_folder [file join $signoff spec lock_detect tt_027C_1v80*]]
 set table [ilro::measure::read_wrdata [file join $folder lock_detect.dat]]
 set times [ilro::measure::column $table time]
-set channel [open [file join $folder lock_detect_free.txt] r]
-lassign [regexp -all -inline {\S+} [read $channel]] period enable harmonic vdd
-close $channel
+lassign [ilro::measure::read_free_pass [file join $folder lock_detect_free.txt]] period enable harmonic vdd
 set clk [ilro::measure::edges $times [ilro::measure::column $table v(clk)] [expr {$vdd / 2}] rise [expr {$vdd / 10}]]
 set ref [ilro::measure::edges $times [ilro::measure::column $table v(ref)] [expr {$vdd / 2}] rise [expr {$vdd / 10}]]
 set after {}

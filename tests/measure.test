@@ -489,3 +489,31 @@ test lock-detect-5 {lock high at the enable fails} -body {
 test lock-detect-6 {fewer than 150 cycles fail} -body {
     detect_of {{114 {}}} 120
 } -returnCodes error -match glob -result {clock stopped*}
+
+# free pass of a lock deck
+
+test free-pass-1 {four numbers come back in order} -setup {
+    set path [file join [tcltest::temporaryDirectory] free_pass.txt]
+    set channel [open $path w]
+    puts $channel "1.28e-07 1.5e-06 3 1.8"
+    close $channel
+} -body {
+    read_free_pass $path
+} -cleanup {
+    file delete $path
+} -result {1.28e-07 1.5e-06 3 1.8}
+
+test free-pass-2 {a missing file fails} -body {
+    read_free_pass [file join [tcltest::temporaryDirectory] no_free_pass.txt]
+} -returnCodes error -match glob -result {*is missing*}
+
+test free-pass-3 {a garbled line fails} -setup {
+    set path [file join [tcltest::temporaryDirectory] free_pass.txt]
+    set channel [open $path w]
+    puts $channel "1.28e-07 1.5e-06 three 1.8"
+    close $channel
+} -body {
+    read_free_pass $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*does not hold*}

@@ -5,7 +5,7 @@ namespace eval ilro::measure {
     namespace export read_wrdata column edges periods mean duty_pct \
         ref_phase phase_error_pct lock_cycles check_running average \
         integrate_psd jitter_terms jitter_ps settled_period start_time \
-        lock_figures lock_run_figures freerun_figures en_start_figures \
+        lock_figures lock_run_figures read_free_pass freerun_figures en_start_figures \
         lock_detect_figures
 }
 
@@ -362,13 +362,11 @@ proc ilro::measure::lock_figures {table harmonic enable_time end_time vdd first_
     return $figures
 }
 
-# Figures of one run of the lock deck from the files that it leaves in
-# directory: the first pass's period, enable time, harmonic and supply,
-# and the second pass's waveforms.
-proc ilro::measure::lock_run_figures {directory} {
-    set path [file join $directory lock_first_pass.txt]
+# The free period, injection enable time, harmonic and supply that a lock
+# deck writes before the enable, as a list of four numbers.
+proc ilro::measure::read_free_pass {path} {
     if {![file exists $path]} {
-        error "$path is missing: the first pass did not finish"
+        error "$path is missing: the free run before the enable did not finish"
     }
     set channel [open $path r]
     set fields [regexp -all -inline {\S+} [read $channel]]
@@ -376,7 +374,14 @@ proc ilro::measure::lock_run_figures {directory} {
     if {[llength $fields] != 4 || ![tcl::mathop::& {*}[lmap field $fields {string is double -strict $field}]]} {
         error "$path does not hold a period, an enable time, a harmonic and a supply: '$fields'"
     }
-    lassign $fields first_period enable_time harmonic vdd
+    return $fields
+}
+
+# Figures of one run of the lock deck from the files that it leaves in
+# directory: the first pass's period, enable time, harmonic and supply,
+# and the second pass's waveforms.
+proc ilro::measure::lock_run_figures {directory} {
+    lassign [read_free_pass [file join $directory lock_first_pass.txt]] first_period enable_time harmonic vdd
 
     set table [read_wrdata [file join $directory lock.dat]]
     set end_time [lindex [column $table time] end]
