@@ -22,16 +22,21 @@ set sign(low) -1.0
 
 # Detuning in percent, positive on either side. The ends go at hm/1.1,
 # which should lock, and hm/0.9, which should not; locked and unlocked are
-# the largest detuning seen to lock and the smallest seen not to.
+# the largest detuning seen to lock and the smallest seen not to. Each run's
+# detuning and verdict go into seen(side).
 proc run_batch {runs} {
-    global directory header netlist root sign
+    global directory header netlist root sign seen
     set folders {}
     foreach run $runs {
         lassign $run side detune
         set name [format "lock_%s_%.4f" $side $detune]
         lappend folders [ilro::blocks::start_lock_run $directory $name $header $netlist $root 3 [expr {$sign($side) * $detune}]]
     }
-    return [ilro::blocks::finish_lock_runs $folders]
+    foreach run $runs verdict [ilro::blocks::finish_lock_runs $folders] {
+        lassign $run side detune
+        lappend seen($side) [list $detune $verdict]
+        puts "run $side [format %.4f $detune] % [expr {$verdict ? {locked} : {unlocked}}]"
+    }
 }
 
 # both ends on both sides
@@ -39,12 +44,7 @@ set runs {}
 foreach side {high low} {
     lappend runs [list $side [expr {$model($side) / 1.1}]] [list $side [expr {$model($side) / 0.9}]]
 }
-set verdicts [run_batch $runs]
-foreach run $runs verdict $verdicts {
-    lassign $run side detune
-    lappend seen($side) [list $detune $verdict]
-    puts "run $side [format %.4f $detune] % [expr {$verdict ? {locked} : {unlocked}}]"
-}
+run_batch $runs
 
 # with the run left on each side, move a failed end out or halve the bracket
 set runs {}
@@ -59,12 +59,7 @@ foreach side {high low} {
         lappend runs [list $side [expr {0.5 * ($inner + $outer)}]]
     }
 }
-set verdicts [run_batch $runs]
-foreach run $runs verdict $verdicts {
-    lassign $run side detune
-    lappend seen($side) [list $detune $verdict]
-    puts "run $side [format %.4f $detune] % [expr {$verdict ? {locked} : {unlocked}}]"
-}
+run_batch $runs
 
 # bracket and the error it proves, relative to the transistors
 set worst 0.0

@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require ilro::measure
 package require ilro::model
+package require ilro::blocks
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh doc/plots.tcl SWEEP_FOLDER SIGNOFF_FOLDER"
@@ -39,13 +40,7 @@ proc figures_of {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
+    return [ilro::blocks::figures $text]
 }
 
 # frequency over supply and temperature, typical process

@@ -3,7 +3,8 @@ package provide ilro::blocks 1.0
 package require ilro::measure
 
 namespace eval ilro::blocks {
-    namespace export deck_text figures require run_deck lock_run
+    namespace export deck_text figures require start_deck finish_deck model_parameters \
+        lag_from_shifts start_lock_run finish_lock_runs
 }
 
 # decks of the benches, run again under a command bench
@@ -108,10 +109,6 @@ proc ilro::blocks::finish_deck {folder} {
         }
     }
     return $output
-}
-
-proc ilro::blocks::run_deck {directory name text} {
-    return [finish_deck [start_deck $directory $name $text]]
 }
 
 # block parameters of the model

@@ -2,10 +2,23 @@ package require Tcl 8.6
 package provide ilro::logic 1.0
 
 namespace eval ilro::logic {
-    namespace export simulate parse_bench parse_reset
+    namespace export run_directory simulate parse_bench parse_reset
 }
 
 # Icarus
+
+# The run folder of a bench script: its one argument, else signoff's
+# SIGNOFF_DIR. Without either the script prints its usage and exits with 2.
+proc ilro::logic::run_directory {arguments script} {
+    if {[llength $arguments] == 1} {
+        return [lindex $arguments 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return $::env(SIGNOFF_DIR)
+    }
+    puts stderr "usage: tclsh $script DIRECTORY (or SIGNOFF_DIR set)"
+    exit 2
+}
 
 # Compiles the sources (relative to root) with top as the root module in
 # directory and runs the result there. Returns what the simulation printed.
