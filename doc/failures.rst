@@ -283,3 +283,26 @@ A test file that called tcltest's cleanupTests reset the pass and fail
 counts of the files sourced before it, so tests/all.tcl printed only the
 last file's counts. Test files no longer call it, and tests/all.tcl records
 every failing case by name and keeps the listed misses apart.
+
+Icarus would not start twice under d_cosim
+------------------------------------------
+
+The lock_detect deck first followed the lock deck's two passes, but after
+``reset``, or in a second ``tran``, d_cosim saw no ports and ngspice hung,
+and loading the detector only in the second pass with ``.if`` made ngspice
+evaluate kit parameters that the typical corner does not define. The deck
+now runs one transient, stops before the enable to measure the free period,
+moves the reference with ``alter`` in a low phase of the old one and
+resumes.
+
+Model lock search far above the free frequency
+----------------------------------------------
+
+At 1x with codes 3 to 7 the half-range search tries detunings of 28% and
+more, where the unlocked model clk, slower than ref, has fewer than the 60
+cycles that the stopped-clock check asks for in 72 input periods, so the
+search failed as if the clock had stopped. A clk that still runs at about
+its own period and slower than ref/N now counts as unlocked, and one that
+stops is still an error. The comparator delay bench also ran out of its
+transient at a ramp of 8 uA while the model's comparator was being fitted,
+and its transient is now 760 ns long.
