@@ -80,7 +80,8 @@ lock further below the free frequency at ff (at least 3.86%) than the model
 against 7.81 MHz at tt).
 
 The CI run took 3123 s of wall time (52 min) and 328 min of CPU time on the
-machine's 8 cores, against the 30 minutes that CI aims at and the planned
+machine's 8 cores (the clean-clone run of commit c703170, with the same
+figures, took 2990 s and 347 CPU minutes), against the 30 minutes that CI aims at and the planned
 200 CPU minutes. The 51 runs of the lock bench and the 18 lock runs of the
 agreement searches take about 2.6 min of CPU each on the extracted core
 (146 min for the lock bench), the three jitter runs 34 min, the freerun
