@@ -7,9 +7,9 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 CELLS := $(basename $(notdir $(wildcard layout/ilro_*.tcl)))
 
-.PHONY: sim test check pending lock blocks layout pictures plots
+.PHONY: sim test check pending lock blocks extremes layout pictures plots
 
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/ilro.toml lock --corner $(CORNER) --at harmonic=3 --at detune_pct=1
 
 test:
@@ -19,7 +19,7 @@ test:
 # figures only, each run in its own folder under runs/blocks
 BLOCKS := bias cp comp_trip comp_delay latch inj loop_delay
 CROSSINGS := bench/blocks/crossings.toml
-blocks:
+blocks: layout
 	@for bench in $(BLOCKS); do \
 		$(SIGNOFF) sim signoff/ilro.toml $$bench --corner tt_027C_1v80,ss_n40C_1v62,ff_105C_1v98 --out runs/blocks/$$bench || exit 1; \
 		$(SIGNOFF) sim signoff/ilro.toml $$bench --corner ss_n40C_1v62 --at vdd=1.98 --out runs/blocks/$$bench-slow || exit 1; \
@@ -27,6 +27,12 @@ blocks:
 		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner ss_n40C_1v62_rclow,ff_105C_1v98_rchigh --out runs/blocks/$$bench-passives || exit 1; \
 	done
 	$(SIGNOFF) sim $(CROSSINGS) freerun --corner ss_n40C_1v62_rclow,ff_105C_1v98_rchigh --samples 0 --out runs/blocks/freerun-passives
+
+# freerun and lock at the fundamental, +-8%, at ss hot at 1.98 V and ff cold at 1.62 V
+EXTREMES := bench/blocks/extremes.toml
+extremes: layout
+	$(SIGNOFF) sim $(EXTREMES) freerun --corner ss_105C_1v98,ff_n40C_1v62 --samples 0 --out runs/extremes/freerun
+	$(SIGNOFF) sim $(EXTREMES) lock --corner ss_105C_1v98,ff_n40C_1v62 --at harmonic=1 --at detune_pct=-8,8 --samples 0 --out runs/extremes/lock
 
 lock:
 	$(SIGNOFF) lock

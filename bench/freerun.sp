@@ -2,7 +2,7 @@ ilro free-running from a supply ramp with en tied high, or from en rising with t
 .include ip/ilro.spice
 
 .param tramp=100n
-.param code=0 ref_high=0 en_rise=0
+.param code=0 ref_high=0 en_rise=0 iref_ua=10
 .param fref=24e6 tref=1u
 .param en_tied={en_rise > 0 ? 0 : 1}
 .param en_step={max(en_rise, tramp+1n)}
@@ -11,7 +11,7 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vbench vddb 0 pwl(0 0 {tramp} {vdd})
 
 * 10 uA reference with a 20 Mohm source impedance
-iref vddb iref pwl(0 0 {tramp} 10u)
+iref vddb iref pwl(0 0 {tramp} {iref_ua*1u})
 rref vddb iref 20meg
 
 * en tied high, or low until en_rise; code and a stopped reference from parameters
@@ -23,9 +23,10 @@ vinj2 inj2s 0 {vdd*floor(code/4)}
 rinj0 inj0s inj0 1k
 rinj1 inj1s inj1 1k
 rinj2 inj2s inj2 1k
-* ref runs for tref after the ramp, then stops at ref_high, so the idle timer times out after real
-* edges. it stays quiet in the start-up case from en, whose current with en low is leakage alone
-vclock refa 0 pulse({vdd*ref_high} {vdd*(ref_high+en_tied*(1-2*ref_high))} {tramp} 0.2n 0.2n {0.5/fref-0.2n} {1/fref} {floor(tref*fref)})
+* With the injection on, ref runs for tref after the ramp and then stops at ref_high, so the
+* idle timer times out after real edges. With code 0 and in the start-up case from en it stays quiet.
+.param burst={code > 0 ? en_tied : 0}
+vclock refa 0 pulse({vdd*ref_high} {vdd*(ref_high+burst*(1-2*ref_high))} {burst > 0 ? tramp : 1} 0.2n 0.2n {0.5/fref-0.2n} {1/fref} {floor(tref*fref)})
 xrefbuf refa 0 0 vddb vddb ref sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 iref en ref inj0 inj1 inj2 clk ilro

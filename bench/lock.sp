@@ -1,10 +1,13 @@
 ilro lock to a reference at harmonic times the free-running frequency
 .include ip/ilro.spice
 
-.param harmonic=3 detune_pct=1
-.param ffree=8e6 tinj=1
-.param tramp=100n tfree=1.4u
-.param fref={harmonic*ffree*(1+detune_pct/100)}
+.param harmonic=3 detune_pct=1 ref_phase=0
+.param ffree=8e6
+.param tramp=100n
+.param fguess={harmonic*ffree*(1+detune_pct/100)}
+
+* the lock-time runs (3x, 1.5%) keep 72 cycles, so that a lock time past 45 still shows
+.param cycles={harmonic == 3 && abs(detune_pct) == 1.5 ? 72 : 45}
 
 * supplies, ramped together; vbench feeds the bench's own cells and reference
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -14,15 +17,15 @@ vbench vddb 0 pwl(0 0 {tramp} {vdd})
 iref vddb iref pwl(0 0 {tramp} 10u)
 rref vddb iref 20meg
 
-* en tied high, code 2 from tinj on
+* en tied high; code 2 from the enable, which the control block sets
 ren vdd en 10k
-vinj1 inj1s 0 pwl(0 0 {tinj} 0 {tinj+1n} {vdd})
+vinj1 inj1s 0 pulse(0 {vdd} 1 1n 1n 1 2)
 rinj1 inj1s inj1 1k
 rinj0 inj0 0 1k
 rinj2 inj2 0 1k
 
-* reference clock through a kit buffer
-vclock refa 0 pulse(0 {vdd} {tramp} 0.2n 0.2n {0.5/fref-0.2n} {1/fref})
+* reference clock through a kit buffer, at a guess until the free period is known
+vclock refa 0 pulse(0 {vdd} {tramp} 0.2n 0.2n {0.5/fguess-0.2n} {1/fguess})
 xrefbuf refa 0 0 vddb vddb ref sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 iref en ref inj0 inj1 inj2 clk ilro
@@ -31,50 +34,66 @@ xdut vdd 0 iref en ref inj0 inj1 inj2 clk ilro
 xclkbuf clk 0 0 vddb vddb clkload sky130_fd_sc_hd__buf_1
 cclk clk 0 50f
 
-* parameter carriers, read back by the control block
-vharmonic harmonic_node 0 {harmonic}
-vdetune detune_node 0 {detune_pct}
-rharmonic harmonic_node 0 1meg
-rdetune detune_node 0 1meg
-
-* edge times need a tight tolerance: at the default, ref's breakpoints and the 1 ns step move
-* single periods by up to 0.8%
+* edge times need a tight tolerance: at the default, the free frequency reads 1.2% high and the
+* locked phase scatters by 1.6% of a period
 .options reltol=1e-4
 
 .control
 set wr_singlescale
 set wr_vecnames
+set num_threads=1
+let harmonic = @vharmonic_carrier[dc]
+let detune = @vdetune_carrier[dc]
+let phase = @vphase_carrier[dc]
+let cycles = @vcycles_carrier[dc]
 
-* injection enable, tramp + tfree. the bias takes about 600 ns to start, so 1.4 us leaves the
-* post five settled free periods before the enable
-set enable = 1.5e-6
+* free for 1.5 us; the bias takes about 600 ns to start
+save v(clk) v(ref) v(refa) v(vdd) vdd#branch
+stop when time > 1.5u
+tran 0.1n 40u 0 1n
 
-* first pass, free
-save v(clk) v(vdd) v(harmonic_node) v(detune_node)
-tran 0.1n 1.5u 0 1n
-let harmonic = v(harmonic_node)[0]
-let detune = v(detune_node)[0]
+* free period over the last four cycles before the pause
 let half = v(vdd)[length(v(vdd)) - 1]/2
 let supply = 2*half
 meas tran first_edge when v(clk)=$&half rise=1 td=0.8u > /dev/null
 meas tran last_edge when v(clk)=$&half rise=5 td=0.8u > /dev/null
-let first_period = (last_edge - first_edge)/4
-let free_hz = 1/first_period
-set free_hz = $&free_hz
-let tstop = $enable + 72/(free_hz*(1 + detune/100)) + 20n
+let free_period = (last_edge - first_edge)/4
+let free_hz = 1/free_period
+let ref_period = 1/(harmonic*free_hz*(1 + detune/100))
 
-* 14 us of simulated time in all; a clock too slow for 72 periods then fails in the post
-if tstop > 12.5u
-  let tstop = 12.5u
+* the new reference starts in a low phase of the old one, so its first edge is clean
+delete all
+stop when v(refa) < 0.01
+resume
+
+* reference from the next clk rise plus ref_phase of its period, injection on with it
+let now = time[length(time) - 1]
+let next_rise = last_edge + free_period*ceil((now + 5n - last_edge)/free_period)
+let enable = next_rise + phase*ref_period
+let ref_width = ref_period/2 - 0.2n
+alter @vclock[pulse] = [ 0 $&supply $&enable 0.2n 0.2n $&ref_width $&ref_period ]
+alter @vinj1[pulse] = [ 0 $&supply $&enable 1n 1n 1 2 ]
+echo "$&free_period $&enable $&harmonic $&supply $&cycles $&first_edge" > lock_free.txt
+
+* cycles periods of the slower of clk and ref/N, so that a clk that stays free still fits them
+let slower = harmonic*ref_period
+if free_period > slower
+  let slower = free_period
 end
-echo "$&first_period $enable $&harmonic $&supply" > lock_first_pass.txt
-
-* second pass, locked
-alterparam ffree = $free_hz
-alterparam tinj = $enable
-reset
-save v(clk) v(ref) vdd#branch
-tran 0.1n $&tstop 0 1n
+let stop_time = enable + cycles*slower + 20n
+delete all
+stop when time > $&stop_time
+resume
 wrdata lock.dat v(clk) v(ref) i(vdd)
 .endc
+
+* parameter carriers for the control block
+vharmonic_carrier harmonic_node 0 {harmonic}
+vdetune_carrier detune_node 0 {detune_pct}
+vphase_carrier phase_node 0 {ref_phase}
+vcycles_carrier cycles_node 0 {cycles}
+rharmonic_carrier harmonic_node 0 1meg
+rdetune_carrier detune_node 0 1meg
+rphase_carrier phase_node 0 1meg
+rcycles_carrier cycles_node 0 1meg
 .end

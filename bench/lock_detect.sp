@@ -50,8 +50,6 @@ alock [lock_d] [lock] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd}
 rlock lock 0 100k
 
-.options reltol=1e-4
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -75,7 +73,7 @@ meas tran first_edge when v(clk)=$&half rise=1 td=0.8u > /dev/null
 meas tran last_edge when v(clk)=$&half rise=4 td=0.8u > /dev/null
 let free_period = (last_edge - first_edge)/3
 let free_hz = 1/free_period
-echo "$&free_period $enable $&harmonic $&supply" > lock_detect_free.txt
+echo "$&free_period $enable $&harmonic $&supply 150 $&first_edge" > lock_detect_free.txt
 
 * the new reference starts in a low phase of the old one, so its first edge is clean
 delete all

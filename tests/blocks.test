@@ -73,9 +73,13 @@ test lag-2 {a longer lag keeps more of the late step, in both orders} -body {
     list [expr {abs($short - 2.5) < 1e-9}] [expr {abs($long - 5.0) < 1e-9}]
 } -result {1 1}
 
-test lag-3 {a late step that moves nothing bounds the lag at its offset} -body {
+test lag-3 {a late step that moves nothing fails, in place of a bound} -body {
     ilro::blocks::lag_from_shifts 2.0 0.3 0.0
-} -result 2.0
+} -returnCodes error -match glob -result {*moved the decision by 0.0 ns, so the lag is not measured}
+
+test lag-6 {a late step that moves the decision back fails} -body {
+    ilro::blocks::lag_from_shifts 2.0 0.3 -0.05
+} -returnCodes error -match glob -result {*so the lag is not measured}
 
 test lag-4 {a step at the crossing that moves nothing fails} -body {
     ilro::blocks::lag_from_shifts 2.0 0.0 0.1

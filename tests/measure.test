@@ -73,14 +73,13 @@ proc series {start period count} {
     return $result
 }
 
-# Lock bench at 3x and 1% detuning: 0.1 us ramp, 1 us free, enable at
-# 1.1 us, 72 locked periods. kind is locked, dead, stopped, half or flat.
-proc lock_case {kind {duty 0.5} {settle 12}} {
+# lock bench at 3x and 1% detuning, enable at 1.1 us; kind is locked, dead, stopped, half or flat
+proc lock_case {kind {duty 0.5} {settle 12} {cycles 72}} {
     set free 125e-9
     set locked [expr {$free / 1.01}]
     set ref_period [expr {$locked / 3.0}]
     set enable 1.1e-6
-    set stop [expr {$enable + 72 * $locked}]
+    set stop [expr {$enable + $cycles * $locked}]
     set rises [series 0.15e-6 $free 8]
     set last [lindex $rises end]
     set count 0
@@ -120,9 +119,28 @@ proc lock_case {kind {duty 0.5} {settle 12}} {
     return [list $table $enable $stop]
 }
 
-proc lock_of {kind args} {
-    lassign [lock_case $kind {*}$args] table enable stop
-    return [lock_figures $table 3 $enable $stop 1.8 125e-9]
+proc lock_of {kind {duty 0.5} {settle 12} {cycles 72}} {
+    lassign [lock_case $kind $duty $settle $cycles] table enable stop
+    return [lock_figures $table 3 $enable $stop 1.8 125e-9 $cycles 0.525e-6]
+}
+
+# phase of an unlocked clk near the edge of the range, in output periods at 3x: Adler's
+# recurrence in ref cycles, started so that a slip falls on cycle slip_cycle
+proc adler_phases {count slip_cycle {pull 0.1} {detuning 0.105}} {
+    set phase 0.0
+    set all {}
+    for {set k 0} {$k < 400} {incr k} {
+        lappend all $phase
+        set phase [expr {$phase + $detuning - $pull * sin(2 * acos(-1) * $phase)}]
+    }
+    set slips {}
+    for {set k 1} {$k < 400} {incr k} {
+        if {floor([lindex $all $k] + 0.5) > floor([lindex $all [expr {$k - 1}]] + 0.5)} {
+            lappend slips $k
+        }
+    }
+    set start [expr {[lindex $slips 1] - $slip_cycle + 1}]
+    return [lmap value [lrange $all $start [expr {$start + $count - 1}]] {expr {$value / 3.0}}]
 }
 
 proc near {value expected tolerance} {
@@ -177,10 +195,10 @@ test phase-slip-1 {a clk 1% slow against ref/3 drifts by +1% of a period a cycle
     format %.4f [expr {[lindex $phases end] - [lindex $phases 0]}]
 } -result 0.2000
 
-test phase-slip-2 {the same slip reads 19% peak to peak over 20 cycles} -body {
+test phase-slip-2 {the same slip reads 20% peak to peak over 21 cycles} -body {
     set phases [ref_phase [series 10.0 30.3 21] [series 0 10 80] 3]
-    format %.2f [phase_error_pct $phases 20]
-} -result 19.00
+    format %.2f [phase_error_pct $phases 1]
+} -result 20.00
 
 test phase-fast-1 {a clk 1% fast drifts the other way} -body {
     set phases [ref_phase [series 10.0 29.7 21] [series 0 10 80] 3]
@@ -195,12 +213,33 @@ test phase-harmonic-1 {at the fundamental a 1% slip also reads 1% a cycle} -body
 test phase-error-order-1 {spread is the same for rising and falling phase lists} -body {
     set up {0.1 0.2 0.3 0.15}
     set down [lreverse $up]
-    list [format %.1f [phase_error_pct $up 4]] [format %.1f [phase_error_pct $down 4]]
+    list [format %.1f [phase_error_pct $up 1]] [format %.1f [phase_error_pct $down 1]]
 } -result {20.0 20.0}
 
-test phase-short-1 {too few phases for the window fail} -body {
-    phase_error_pct {0.1 0.2} 20
-} -returnCodes error -match glob -result {only 2 phases*}
+test phase-short-1 {fewer phases than the first judged cycle fail} -body {
+    phase_error_pct {0.1 0.2}
+} -returnCodes error -match glob -result {only 2 phases, fewer than the 25*}
+
+test phase-from-25-1 {the criterion starts at cycle 25: a settling before it does not count} -body {
+    set phases {}
+    for {set k 1} {$k <= 45} {incr k} {
+        lappend phases [expr {$k < 25 ? 0.2 : 0.1}]
+    }
+    format %.1f [phase_error_pct $phases]
+} -result 0.0
+
+test phase-slip-30-1 {one slip of a ref cycle at cycle 30 of 45 fails the criterion} -body {
+    set phases {}
+    for {set k 1} {$k <= 45} {incr k} {
+        lappend phases [expr {$k < 30 ? 0.1 : 0.1 + 1.0 / 3.0}]
+    }
+    expr {[phase_error_pct $phases] > 5.0}
+} -result 1
+
+test phase-slip-21-1 {a slip at cycle 21 with the drift that leads to the next fails the criterion} -body {
+    set phases [adler_phases 45 21]
+    list [format %.2f [phase_error_pct $phases]] [expr {[phase_error_pct $phases] > 5.0}]
+} -result {6.55 1}
 
 # lock time
 
@@ -241,8 +280,13 @@ test lock-cycles-4 {an excursion from either side restarts the count} -body {
 # stopped clocks
 
 test running-1 {a run whose clk stops early fails} -body {
-    check_running [series 0 1 70] 0.5 100 1.0
+    check_running [series 0 1 70] 0.5 100 1.0 45
 } -returnCodes error -match glob -result {clock stopped: last edge*}
+
+test running-2 {the cycles asked for, less two, are needed after the enable} -body {
+    list [llength [check_running [series 0.5 1 43] 0 43 1.0 45]] \
+        [catch {check_running [series 0.5 1 42] 0 42 1.0 45} message] $message
+} -result {43 1 {clock stopped: 42 output cycles after the injection enable, 43 needed}}
 
 # supply current
 
@@ -287,10 +331,19 @@ test lock-bench-6 {a clk at half rate after the enable gives no figure} -body {
     lock_of half
 } -returnCodes error -match glob -result {clock stopped: * output cycles*}
 
-test lock-bench-7 {a free period that moved between passes fails} -body {
-    lassign [lock_case locked] table enable stop
-    lock_figures $table 3 $enable $stop 1.8 126e-9
-} -returnCodes error -match glob -result {free period of the second pass*}
+test lock-bench-7 {a 45-cycle run gives its figures} -body {
+    set figures [lock_of locked 0.5 12 45]
+    list [expr {[dict get $figures phase_error_pct] < 0.5}] [format %.1f [dict get $figures duty_pct]]
+} -result {1 50.0}
+
+test lock-bench-8 {a 45-cycle run whose clk stops three cycles early gives no figure} -body {
+    lassign [lock_case locked 0.5 12 42] table enable stop
+    lock_figures $table 3 $enable $stop 1.8 125e-9 45 0.525e-6
+} -returnCodes error -match glob -result {clock stopped: * output cycles after the injection enable, 43 needed}
+
+test lock-bench-9 {a steady free stretch has no spread} -body {
+    format %.3f [dict get [lock_of locked] free_spread_pct]
+} -result 0.000
 
 # free-running bench
 
@@ -492,16 +545,16 @@ test lock-detect-6 {fewer than 150 cycles fail} -body {
 
 # free pass of a lock deck
 
-test free-pass-1 {four numbers come back in order} -setup {
+test free-pass-1 {six numbers come back in order} -setup {
     set path [file join [tcltest::temporaryDirectory] free_pass.txt]
     set channel [open $path w]
-    puts $channel "1.28e-07 1.5e-06 3 1.8"
+    puts $channel "1.28e-07 1.5e-06 3 1.8 45 8.2e-07"
     close $channel
 } -body {
     read_free_pass $path
 } -cleanup {
     file delete $path
-} -result {1.28e-07 1.5e-06 3 1.8}
+} -result {1.28e-07 1.5e-06 3 1.8 45 8.2e-07}
 
 test free-pass-2 {a missing file fails} -body {
     read_free_pass [file join [tcltest::temporaryDirectory] no_free_pass.txt]
@@ -510,7 +563,7 @@ test free-pass-2 {a missing file fails} -body {
 test free-pass-3 {a garbled line fails} -setup {
     set path [file join [tcltest::temporaryDirectory] free_pass.txt]
     set channel [open $path w]
-    puts $channel "1.28e-07 1.5e-06 three 1.8"
+    puts $channel "1.28e-07 1.5e-06 three 1.8 45 8.2e-07"
     close $channel
 } -body {
     read_free_pass $path

@@ -194,8 +194,11 @@ proc ilro::blocks::lag_from_shifts {offset shift_0 shift_t} {
     if {$shift_0 <= 0} {
         error "a step at the crossing moved the decision by $shift_0 ns, not forward"
     }
-    set ratio [expr {max(0.0, double($shift_t) / $shift_0)}]
+    set ratio [expr {double($shift_t) / $shift_0}]
     set share [expr {1.0 - exp(-1.0)}]
+    if {$ratio <= 0.0} {
+        error "a step $offset ns after the crossing moved the decision by $shift_t ns, so the lag is not measured"
+    }
     if {$ratio >= 1.0} {
         error "a step $offset ns after the crossing moved the decision as much as one at it"
     }
@@ -204,23 +207,20 @@ proc ilro::blocks::lag_from_shifts {offset shift_0 shift_t} {
 
 # lock runs
 
-# Starts one run of the lock deck at harmonic and detuning in its own
-# folder and returns the folder.
-proc ilro::blocks::start_lock_run {directory name header netlist root harmonic detune} {
+proc ilro::blocks::start_lock_run {directory name header netlist root harmonic detune {cycles 72}} {
     set text [deck_text [file join $root bench/lock.sp] $header $netlist $root \
-        [dict create harmonic $harmonic detune_pct [format %.6f $detune]]]
+        [dict create harmonic $harmonic detune_pct [format %.6f $detune] cycles $cycles]]
     return [start_deck $directory $name $text]
 }
 
-# Waits for every folder's run to end and returns a list of 1 (locked) or
-# 0 (phase error above 5%), in order. A run that failed or stopped is an
-# error, because it decides nothing.
+# one {locked free_spread_pct} pair a folder, in order; a run that failed or stopped decides
+# nothing and is an error
 proc ilro::blocks::finish_lock_runs {folders} {
-    set verdicts {}
+    set results {}
     foreach folder $folders {
         finish_deck $folder
         set figures [ilro::measure::lock_run_figures $folder]
-        lappend verdicts [expr {[dict get $figures phase_error_pct] <= 5.0}]
+        lappend results [list [expr {[dict get $figures phase_error_pct] <= 5.0}] [dict get $figures free_spread_pct]]
     }
-    return $verdicts
+    return $results
 }

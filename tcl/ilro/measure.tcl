@@ -11,9 +11,7 @@ namespace eval ilro::measure {
 
 # wrdata files
 
-# Reads a file written by ngspice's wrdata with wr_singlescale and
-# wr_vecnames set: one header line of names, then one row of numbers per
-# time point. Returns a dict of name -> list of values.
+# wr_singlescale and wr_vecnames: a header of names, then a row per time point
 proc ilro::measure::read_wrdata {path} {
     if {![file exists $path]} {
         error "wrdata file $path is missing"
@@ -57,9 +55,8 @@ proc ilro::measure::column {table name} {
 
 # edges
 
-# Crossing times of level in the given direction (rise or fall), linearly
-# interpolated. A crossing counts only after the signal has been beyond
-# level by hysteresis on the other side, so ringing on an edge counts once.
+# a crossing counts only after the signal was hysteresis beyond level on the other side,
+# so ringing on an edge counts once
 proc ilro::measure::edges {times values level direction {hysteresis 0.0}} {
     if {$direction ni {rise fall}} {
         error "direction must be rise or fall, not '$direction'"
@@ -106,8 +103,6 @@ proc ilro::measure::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Mean high time over period, in percent, over every whole cycle between
-# consecutive rising edges that has one falling edge inside it.
 proc ilro::measure::duty_pct {rising falling} {
     set duties {}
     foreach start [lrange $rising 0 end-1] stop [lrange $rising 1 end] {
@@ -130,11 +125,7 @@ proc ilro::measure::duty_pct {rising falling} {
 
 # phase against the divided reference
 
-# Phase of each clk edge against ref/N, in output periods, unwrapped:
-# the position of the edge among the ref edges (index plus interpolated
-# fraction) divided by N, less the edge's own count. A locked clk gives a
-# constant; a clk that slips by s periods per cycle drifts by s per edge.
-# Edges outside the span of the ref edges are dropped.
+# output periods, unwrapped; clk edges outside the span of the ref edges are dropped
 proc ilro::measure::ref_phase {clk_edges ref_edges harmonic} {
     if {$harmonic < 1} {
         error "harmonic must be 1 or more, not $harmonic"
@@ -162,24 +153,27 @@ proc ilro::measure::ref_phase {clk_edges ref_edges harmonic} {
     return $result
 }
 
-# Peak-to-peak spread of the last window phases, in percent of a period.
-proc ilro::measure::phase_error_pct {phases {window 20}} {
-    if {[llength $phases] < $window} {
-        error "only [llength $phases] phases, fewer than the window of $window"
-    }
-    set tail [lrange $phases end-[expr {$window - 1}] end]
-    return [expr {100.0 * ([tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail])}]
+proc ilro::measure::spread_pct {phases} {
+    return [expr {100.0 * ([tcl::mathfunc::max {*}$phases] - [tcl::mathfunc::min {*}$phases])}]
 }
 
-# Cycles from the injection enable to the first cycle after which the
-# phase stays inside a band of band_pct of a period, centred on the mean of
-# the last ten phases. Phase 1 is the first cycle after the enable. An
-# unlocked run, or one that settles after limit cycles, gives limit + 1.
+# judged from cycle first to the end, so that a slip anywhere after the lock time counts
+proc ilro::measure::phase_error_pct {phases {first 25}} {
+    if {$first < 1} {
+        error "the first judged cycle must be 1 or more, not $first"
+    }
+    if {[llength $phases] < $first} {
+        error "only [llength $phases] phases, fewer than the $first that the criterion starts at"
+    }
+    return [spread_pct [lrange $phases [expr {$first - 1}] end]]
+}
+
+# unlocked, or settled after limit cycles, gives limit + 1
 proc ilro::measure::lock_cycles {phases {band_pct 5.0} {lock_limit_pct 5.0} {limit 70}} {
     if {[llength $phases] < 20} {
         error "only [llength $phases] phases, fewer than 20"
     }
-    if {[phase_error_pct $phases 20] > $lock_limit_pct} {
+    if {[spread_pct [lrange $phases end-19 end]] > $lock_limit_pct} {
         return [expr {$limit + 1}]
     }
     set centre [mean [lrange $phases end-9 end]]
@@ -198,18 +192,17 @@ proc ilro::measure::lock_cycles {phases {band_pct 5.0} {lock_limit_pct 5.0} {lim
     return $cycles
 }
 
-# A run whose clk stopped or slowed gives no lock figure: it needs
-# min_cycles edges after the enable and a last edge within max_gap periods
-# of the end.
-proc ilro::measure::check_running {clk_edges enable_time end_time period {min_cycles 60} {max_gap 1.5}} {
+# cycles is what the run asked for
+proc ilro::measure::check_running {clk_edges enable_time end_time period cycles {max_gap 1.5}} {
     set after {}
     foreach time $clk_edges {
         if {$time > $enable_time} {
             lappend after $time
         }
     }
-    if {[llength $after] < $min_cycles} {
-        error "clock stopped: [llength $after] output cycles after the injection enable, $min_cycles needed"
+    set needed [expr {$cycles - 2}]
+    if {[llength $after] < $needed} {
+        error "clock stopped: [llength $after] output cycles after the injection enable, $needed needed"
     }
     set gap [expr {($end_time - [lindex $after end]) / $period}]
     if {$gap > $max_gap} {
@@ -218,8 +211,6 @@ proc ilro::measure::check_running {clk_edges enable_time end_time period {min_cy
     return $after
 }
 
-# Time average of a sampled waveform from start to stop, trapezoidal, with
-# the ends interpolated.
 proc ilro::measure::average {times values start stop} {
     if {$stop <= $start} {
         error "empty averaging window from $start to $stop"
@@ -245,7 +236,6 @@ proc ilro::measure::average {times values start stop} {
 
 # free-running period and start-up
 
-# Mean of the last count periods.
 proc ilro::measure::settled_period {edge_times {count 4}} {
     set all [periods $edge_times]
     if {[llength $all] < $count} {
@@ -254,8 +244,6 @@ proc ilro::measure::settled_period {edge_times {count 4}} {
     return [mean [lrange $all end-[expr {$count - 1}] end]]
 }
 
-# Time from ramp_end to the end of the first period within tolerance of
-# the settled period.
 proc ilro::measure::start_time {edge_times ramp_end settled {tolerance 0.1}} {
     foreach earlier [lrange $edge_times 0 end-1] later [lrange $edge_times 1 end] {
         if {$earlier < $ramp_end} {
@@ -270,8 +258,6 @@ proc ilro::measure::start_time {edge_times ramp_end settled {tolerance 0.1}} {
 
 # jitter estimate from .noise
 
-# rms of a noise density (V/sqrt(Hz) at each frequency) from low to high,
-# trapezoidal in power with the ends interpolated.
 proc ilro::measure::integrate_psd {frequencies densities low high} {
     if {$high <= $low} {
         error "empty noise band from $low to $high Hz"
@@ -286,11 +272,8 @@ proc ilro::measure::integrate_psd {frequencies densities low high} {
     return [expr {sqrt([average $frequencies $powers $low $high] * ($high - $low))}]
 }
 
-# The three variances of the period, in s^2. A trip error stays on the
-# capacitor as overshoot and lengthens two half periods, so white trip
-# noise gives (2 a^2 + 4 b^2)/S^2 with b the worse threshold, noise slower
-# than a period gives 4 (hi^2 + lo^2)/S^2, and the pump's current noise
-# density SI (A^2/Hz) gives SI T/(2 ICP^2).
+# A trip error stays on the capacitor as overshoot and lengthens two half periods, so white
+# trip noise counts 2 a^2 + 4 b^2, with b the worse threshold.
 proc ilro::measure::jitter_terms {white_lo white_hi slow_lo slow_hi slope current_psd period icp} {
     if {$slope <= 0.0 || $icp <= 0.0 || $period <= 0.0} {
         error "slope, period and pump current must be positive"
@@ -316,10 +299,10 @@ proc ilro::measure::jitter_ps {terms} {
 
 # bench figures
 
-# Figures of the lock bench from its second pass: clk, ref and the supply
-# current, the injection enable and the end of the run. first_period is the
-# free period of the first pass, which set the reference.
-proc ilro::measure::lock_figures {table harmonic enable_time end_time vdd first_period} {
+# lock bench
+
+# the reference starts at the enable, so cycle 1 is the first clk rise after its first edge
+proc ilro::measure::lock_figures {table harmonic enable_time end_time vdd free_period cycles first_edge} {
     set times [column $table time]
     set level [expr {$vdd / 2.0}]
     set hysteresis [expr {$vdd / 10.0}]
@@ -327,33 +310,43 @@ proc ilro::measure::lock_figures {table harmonic enable_time end_time vdd first_
     set clk_falling [edges $times [column $table v(clk)] $level fall $hysteresis]
     set ref_rising [edges $times [column $table v(ref)] $level rise $hysteresis]
 
-    # free period again
-    set before {}
+    # free periods before the enable
+    set free_edges {}
     foreach time $clk_rising {
-        if {$time < $enable_time} {
-            lappend before $time
+        if {$time >= $first_edge - 0.25 * $free_period && $time < $enable_time && [llength $free_edges] < 5} {
+            lappend free_edges $time
         }
     }
-    if {[llength $before] < 5} {
-        error "clock stopped: [llength $before] edges before the injection enable, 5 needed"
+    if {[llength $free_edges] < 5} {
+        error "clock stopped: [llength $free_edges] edges from the free measurement to the enable, 5 needed"
     }
-    set free_period [settled_period $before 4]
-    set drift [expr {abs($free_period - $first_period) / $first_period}]
-    if {$drift > 0.002} {
-        error [format "free period of the second pass (%.4g ns) differs from the first (%.4g ns) by %.2f%%" \
-            [expr {1e9 * $free_period}] [expr {1e9 * $first_period}] [expr {100 * $drift}]]
-    }
+    set free_periods [periods $free_edges]
+    set free_spread [expr {100.0 * ([tcl::mathfunc::max {*}$free_periods] - [tcl::mathfunc::min {*}$free_periods]) \
+        / [mean $free_periods]}]
 
     # locked stretch
-    set ref_period [mean [periods $ref_rising]]
-    set after [check_running $clk_rising $enable_time $end_time [expr {$harmonic * $ref_period}]]
-    set phases [ref_phase $after $ref_rising $harmonic]
-    set error_pct [phase_error_pct $phases 20]
+    set new_ref {}
+    foreach time $ref_rising {
+        if {$time >= $enable_time} {
+            lappend new_ref $time
+        }
+    }
+    if {[llength $new_ref] < 2} {
+        error "fewer than two ref edges after the enable"
+    }
+    set start [lindex $new_ref 0]
+    set ref_period [mean [periods $new_ref]]
+    set after [check_running $clk_rising $start $end_time [expr {$harmonic * $ref_period}] $cycles]
+    set phases [ref_phase $after $new_ref $harmonic]
+    set error_pct [phase_error_pct $phases]
     set figures [dict create \
         free_mhz [expr {1e-6 / $free_period}] \
+        free_spread_pct $free_spread \
         phase_error_pct $error_pct \
         lock_cycles [lock_cycles $phases]]
-    set window [lrange $after end-20 end]
+
+    # duty and supply over the judged cycles
+    set window [lrange $after 24 end]
     if {$error_pct <= 5.0} {
         dict set figures duty_pct [duty_pct $window $clk_falling]
     }
@@ -362,8 +355,6 @@ proc ilro::measure::lock_figures {table harmonic enable_time end_time vdd first_
     return $figures
 }
 
-# The free period, injection enable time, harmonic and supply that a lock
-# deck writes before the enable, as a list of four numbers.
 proc ilro::measure::read_free_pass {path} {
     if {![file exists $path]} {
         error "$path is missing: the free run before the enable did not finish"
@@ -371,26 +362,21 @@ proc ilro::measure::read_free_pass {path} {
     set channel [open $path r]
     set fields [regexp -all -inline {\S+} [read $channel]]
     close $channel
-    if {[llength $fields] != 4 || ![tcl::mathop::& {*}[lmap field $fields {string is double -strict $field}]]} {
-        error "$path does not hold a period, an enable time, a harmonic and a supply: '$fields'"
+    if {[llength $fields] != 6 || ![tcl::mathop::& {*}[lmap field $fields {string is double -strict $field}]]} {
+        error "$path does not hold a period, an enable time, a harmonic, a supply, a cycle count and an edge: '$fields'"
     }
     return $fields
 }
 
-# Figures of one run of the lock deck from the files that it leaves in
-# directory: the first pass's period, enable time, harmonic and supply,
-# and the second pass's waveforms.
 proc ilro::measure::lock_run_figures {directory} {
-    lassign [read_free_pass [file join $directory lock_first_pass.txt]] first_period enable_time harmonic vdd
-
+    lassign [read_free_pass [file join $directory lock_free.txt]] free_period enable_time harmonic vdd cycles first_edge
     set table [read_wrdata [file join $directory lock.dat]]
     set end_time [lindex [column $table time] end]
-    return [lock_figures $table [expr {round($harmonic)}] $enable_time $end_time $vdd $first_period]
+    return [lock_figures $table [expr {round($harmonic)}] $enable_time $end_time $vdd $free_period \
+        [expr {round($cycles)}] $first_edge]
 }
 
-# Figures of the free-running bench: settled frequency and duty over the
-# last four cycles, supply current over them, and the start-up time from
-# the end of the supply ramp.
+# free-running bench
 proc ilro::measure::freerun_figures {table ramp_end vdd} {
     set times [column $table time]
     set level [expr {$vdd / 2.0}]
@@ -407,9 +393,6 @@ proc ilro::measure::freerun_figures {table ramp_end vdd} {
         start_ns [expr {1e9 * [start_time $rising $ramp_end $period]}]]
 }
 
-# Start-up from en rising with the supply already up. en must have been low
-# for at least low_min after ramp_end; the current with en low is averaged
-# over the last half of that time, ending 50 ns before the edge.
 proc ilro::measure::en_start_figures {table ramp_end vdd {low_min 1e-6}} {
     set times [column $table time]
     set level [expr {$vdd / 2.0}]
@@ -443,11 +426,10 @@ proc ilro::measure::en_start_figures {table ramp_end vdd {low_min 1e-6}} {
         idd_en_low_ua [expr {-1e6 * $off}]]
 }
 
-# Figures of the lock detector beside the transistors. lock_cycle is the
-# output cycle after the enable whose clk edge raised lock, or one more than
-# the cycles run when lock never rose; lock_falls counts the falls after
-# that. The bridges put lock about 2 ns after its clk edge, so the edge that
-# raised it is the last one before the rise.
+# lock detector beside the transistors
+
+# The bridges put lock about 2 ns after its clk edge, so the edge that raised it is the last
+# one before the rise.
 proc ilro::measure::lock_detect_figures {table enable_time end_time vdd period {cycles 150}} {
     set times [column $table time]
     set level [expr {$vdd / 2.0}]
@@ -487,7 +469,6 @@ proc ilro::measure::lock_detect_figures {table enable_time end_time vdd period {
     return [dict create lock_cycle $lock_cycle lock_falls $falls]
 }
 
-# Value of a sampled waveform at the last point at or before time.
 proc ilro::measure::sample_at {times values time} {
     set result {}
     foreach sample_time $times value $values {
