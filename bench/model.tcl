@@ -2,10 +2,11 @@ lappend auto_path [file join [pwd] tcl]
 package require ilro::blocks
 package require ilro::model
 
-set parameters [ilro::blocks::model_parameters $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [pwd]]
+set directory $::env(SIGNOFF_DIR)
+set parameters [ilro::blocks::model_parameters $directory $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [pwd]]
 
-# block figures that the model runs on, kept for the datasheet's curves
-set channel [open [file join $::env(SIGNOFF_DIR) parameters.tcl] w]
+# block figures, kept for the curves
+set channel [open [file join $directory parameters.tcl] w]
 puts $channel [list set parameters $parameters]
 close $channel
 set typical [dict get $parameters 3]
@@ -24,11 +25,11 @@ foreach harmonic {1 3 5} {
 
 # free frequency, model beside transistors
 puts [format "free_mhz = %.6g" [expr {1e-6 * [dict get $parameters f_free]}]]
-puts [format "model_free_mhz = %.6g" [expr {1e-6 * [ilro::model::free_frequency $typical]}]]
+puts [format "model_free_mhz = %.6g" [expr {1e-6 * [ilro::model::free_frequency $typical $directory]}]]
 
 # lock half-range at each odd harmonic
 foreach harmonic {1 3 5} {
-    set range [ilro::model::half_range [dict get $parameters $harmonic] $harmonic]
+    set range [ilro::model::half_range [dict get $parameters $harmonic] $harmonic 2 $directory]
     puts [format "half_range_h%d_low_pct = %.6g" $harmonic [dict get $range low_pct]]
     puts [format "half_range_h%d_high_pct = %.6g" $harmonic [dict get $range high_pct]]
     puts [format "half_range_h%d_pct = %.6g" $harmonic [dict get $range half_pct]]

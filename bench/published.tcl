@@ -10,11 +10,9 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-set directory [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+set directory $::env(SIGNOFF_DIR)
 
-# published oscillator
-# The loop delay is the part of the published period that the ramps leave, shared by the
-# four reversals: (184.5 - 168)/4 ns. The 3 uA sinusoid is code 2 of 1.5 uA.
+# published oscillator, loop delay (184.5 - 168)/4 ns
 dict with published {
     set ramps [expr {2.0 * $c * ($v_th_h - $v_th_l) / $i_cp}]
     set t_d [expr {($period - $ramps) / 4.0}]
@@ -22,7 +20,9 @@ dict with published {
         t_d_h $t_d t_d_l $t_d i_unit [expr {$i_in / 2.0}] q_half 1.0 i_err 0.0 shape 1]
 }
 
-# free-running frequency first
+# free-running frequency
+# This checks only that the model agrees with itself, because its loop delay is taken from the
+# published period.
 set f_nat [ilro::model::free_frequency $params $directory]
 set free_error [expr {abs($f_nat - [dict get $published free_hz]) / [dict get $published free_hz]}]
 figure free_mhz [expr {1e-6 * $f_nat}]
@@ -32,12 +32,13 @@ if {$free_error > 0.005} {
     exit 1
 }
 
-# locks at the published inputs, and none at 2x
+# published locks, none at 2x
+figure phase_error_5m4_pct [ilro::model::phase_error $params [dict get $published lock_1x_hz] 1 2 $directory]
 figure phase_error_16m2_pct [ilro::model::phase_error $params [dict get $published lock_3x_hz] 3 2 $directory]
 figure phase_error_27m_pct [ilro::model::phase_error $params [dict get $published lock_5x_hz] 5 2 $directory]
 figure phase_error_h2_pct [ilro::model::phase_error $params [expr {2.0 * $f_nat * 1.01}] 2 2 $directory]
 
-# half-ranges in hertz at the odd harmonics
+# odd half-ranges in hertz
 set ranges {}
 foreach harmonic {1 3 5} {
     set half_hz [dict get [ilro::model::half_range $params $harmonic 2 $directory] half_hz]

@@ -9,8 +9,17 @@ if {[llength $argv] != 2} {
     exit 2
 }
 lassign $argv sweep signoff
+foreach folder [list $sweep $signoff] {
+    if {![file isdirectory $folder]} {
+        puts stderr "run folder $folder does not exist"
+        exit 2
+    }
+}
 set doc [file join $root doc]
-set scratch [file join $root build plots]
+
+# work folder inside the sweep's run
+set scratch [file join $sweep plots]
+file delete -force $scratch
 file mkdir $scratch
 
 proc write_data {path rows} {

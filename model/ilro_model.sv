@@ -3,7 +3,7 @@
 `endif
 `timescale 1ns/`ILRO_MODEL_PRECISION
 
-// bracket steps per input period and crossing tolerance (s) of the sinusoidal solve
+// sinusoid's steps per input period, tolerance (s)
 `ifndef ILRO_MODEL_STEPS
 `define ILRO_MODEL_STEPS 32
 `endif
@@ -35,7 +35,7 @@ module ilro_model #(
     localparam real delta_v = v_th_h - v_th_l;
     localparam real pi = 3.14159265358979323846;
 
-    // natural period, the loop delay and its overshoot included
+    // natural period, delays included
     localparam real tau_h_nat = (c * delta_v + i_dn * t_d_l) / i_up + t_d_h;
     localparam real tau_l_nat = (c * delta_v + i_up * t_d_h) / i_dn + t_d_l;
     localparam real T_nat = tau_h_nat + tau_l_nat;
@@ -45,9 +45,7 @@ module ilro_model #(
     endfunction
 
     // input current
-    // i_sq is the square's level (shape 0), with the error i_err only while the injection is on.
-    // For shape 1, I_in is the sinusoid's amplitude and its zero crossings follow ref's rising
-    // edges at t_ref, with the period T_in of the last two.
+    // the sinusoid's zero crossings follow ref's rising edges, at the period of the last two
     real I_in = 0.0;
     real i_sq = 0.0;
     real t_ref = -1.0;
@@ -72,9 +70,7 @@ module ilro_model #(
         ->injection;
     end
 
-    // capacitor
-    // vc holds at t_last; the pump current i_cp and the segment's input current stay fixed
-    // until the next reversal or change of the input.
+    // capacitor, one segment from t_last
     real vc = 0.0;
     real t_last = 0.0;
     real i_cp = 0.0;
@@ -83,7 +79,7 @@ module ilro_model #(
     real seg_omega = 0.0;
     real seg_t_ref = 0.0;
 
-    // charge from the input over t0..t1, the integral of equations 8 and 10
+    // input charge, equations 8 and 10
     function automatic real q_in(input real t0, input real t1);
         if (shape == 0 || seg_omega == 0.0)
             return seg_i_sq * (t1 - t0);
@@ -95,9 +91,7 @@ module ilro_model #(
         return vc + (i_cp * (t - t_last) + q_in(t_last, t)) / c;
     endfunction
 
-    // comparator inputs
-    // Each comparator sees vc through a first-order lag tau_c, so charge that arrives near its
-    // crossing moves the decision only in part. Exact on each linear segment of vc.
+    // comparator inputs, lagged by tau_c
     real v_f_h = 0.0;
     real v_f_l = 0.0;
 
@@ -120,16 +114,12 @@ module ilro_model #(
         seg_t_ref = t_ref;
     endtask
 
-    // Time from t_last until vc reaches v_th in direction dir, or -1 if it never does within
-    // this segment. The square is solved exactly. The sinusoid is solved from equation 9 (11
-    // with i_cp negative), tau = tau_0 + alpha/omega_in (cos(omega_in (tau + t_d)) - cos(omega_in t_d)),
-    // where tau_0 is the ramp without input and t_d the time since the input's zero crossing.
-    // Its residual is negative until vc crosses, so tau is bracketed in steps of T_in/STEPS,
-    // then bisected.
+    // residual of equations 9 and 11, negative until vc crosses
     function automatic real equation_9(input real tau, tau_0, alpha, omega, t_d);
         return tau - tau_0 - alpha / omega * ($cos(omega * (tau + t_d)) - $cos(omega * t_d));
     endfunction
 
+    // time to the crossing, -1 for none
     function automatic real crossing(input real v_th, input real dir);
         real slope, tau_0, alpha, t_d, omega, step, horizon, left, right, middle;
         if (dir * (v_th - vc) <= 0.0)
@@ -140,6 +130,8 @@ module ilro_model #(
                 return -1.0;
             return (v_th - vc) / slope;
         end
+
+        // sinusoid, bracketed then bisected
         tau_0 = c * (v_th - vc) / i_cp;
         alpha = seg_I_in / i_cp;
         t_d = t_last - seg_t_ref;
@@ -164,8 +156,7 @@ module ilro_model #(
         return right;
     endfunction
 
-    // Time from t_last until the lagged input v_f reaches v_th in direction dir, or -1 if it
-    // does not within the horizon: stepped in tau_c/4, then bisected.
+    // lagged crossing, stepped then bisected
     function automatic real lagged_crossing(input real v_th, input real dir, input real tau_c,
                                             input real v_f_0);
         real step, horizon, left, right, middle;
@@ -193,8 +184,7 @@ module ilro_model #(
         return right;
     endfunction
 
-    // Wait until t_end (seconds, or forever when negative) or until the input current changes.
-    // Returns 1 when t_end was reached.
+    // until t_end or an input change
     task automatic wait_until(input real t_end, output bit reached);
         reached = 0;
         fork
@@ -211,7 +201,7 @@ module ilro_model #(
         advance();
     endtask
 
-    // ramp toward v_th until crossed; returns early when en falls
+    // ramp to v_th
     task automatic ramp(input real v_th, input real dir);
         real tau;
         bit reached;
@@ -223,7 +213,7 @@ module ilro_model #(
         end
     endtask
 
-    // the pump keeps its direction for the loop delay after a crossing
+    // loop delay after a crossing
     task automatic hold(input real t_delay);
         real t_end;
         bit reached;
@@ -232,17 +222,6 @@ module ilro_model #(
         while (!reached && en)
             wait_until(t_end, reached);
     endtask
-
-    // cycle
-    // t_m and t_half are the starts of the charge and discharge, tau_h and tau_l their
-    // lengths. t_d is the paper's delay from the input's last zero crossing (ref rising) to
-    // t_m, recorded each cycle as in equation 7.
-    real t_m = 0.0;
-    real t_half = 0.0;
-    real tau_h = 0.0;
-    real tau_l = 0.0;
-    real T_m = 0.0;
-    real t_d = 0.0;
 
     initial begin
         clk = 1'b0;
@@ -258,32 +237,25 @@ module ilro_model #(
         advance();
 
         // start-up from vc = 0
-        t_m = now();
         i_cp = i_up;
         clk = 1'b1;
 
         while (en) begin
-            // charge, equations 8 and 9, then the loop delay at the upper threshold
+            // charge, equations 8 and 9
             ramp(v_th_h, 1.0);
             hold(t_d_h);
             if (!en)
                 disable cycle;
-            tau_h = now() - t_m;
 
-            // discharge, equations 10 and 11, then the loop delay at the lower threshold
-            t_half = now();
+            // discharge, equations 10 and 11
             i_cp = -i_dn;
             clk = 1'b0;
             ramp(v_th_l, -1.0);
             hold(t_d_l);
             if (!en)
                 disable cycle;
-            tau_l = now() - t_half;
 
-            // next cycle, equation 7
-            T_m = tau_h + tau_l;
-            t_m = now();
-            t_d = t_ref >= 0.0 ? t_m - t_ref : 0.0;
+            // next charge
             i_cp = i_up;
             clk = 1'b1;
         end

@@ -29,7 +29,7 @@ module ilro_model_run;
         .en(en), .ref_in(ref_in), .code(code), .clk(clk)
     );
 
-    // stimulus from plusargs, times in seconds; f_in = 0 holds ref low
+    // stimulus from plusargs, in seconds
     real f_in, t_en, t_inj, t_stop;
     integer code_on;
     string out_name;

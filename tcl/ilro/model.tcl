@@ -11,11 +11,12 @@ namespace eval ilro::model {
     variable names {i_up i_dn v_th_h v_th_l c t_d_h t_d_l i_unit q_half i_err tau_c_h tau_c_l shape}
     variable defaults {tau_c_h 0.0 tau_c_l 0.0}
     variable en_time 10e-9
+    variable lock_cycles 72
+    variable images 0
 }
 
 # compile and run
 
-# Checks a parameter dict and returns it in the order of names.
 proc ilro::model::checked {params} {
     variable names
     variable defaults
@@ -47,29 +48,29 @@ proc ilro::model::checked {params} {
     return [lmap name $names {dict get $params $name}]
 }
 
-proc ilro::model::scratch {directory} {
+proc ilro::model::run_folder {directory} {
     if {$directory eq ""} {
-        set directory [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-            ilro_model_[pid]]
+        error "the model needs its run's own folder, and none was given"
     }
-    file mkdir $directory
+    if {![file isdirectory $directory]} {
+        error "model run folder $directory does not exist"
+    }
     return $directory
 }
 
-# Compiles the run harness with the parameters fixed, once for each set of parameters in a
-# folder, and returns the image.
+# Every call compiles afresh, so that an edit of the model source is always seen. iverilog's
+# scratch files go into the run folder too.
 proc ilro::model::compile {params directory} {
     variable sources
     variable iverilog
     variable defines
     variable names
+    variable images
     set values [checked $params]
-    set key [string map {. p - m + {}} [join [concat $values $defines] _]]
-    set image [file join $directory ilro_model_[format %08x [zlib crc32 $key]].vvp]
-    if {[file exists $image]} {
-        return $image
-    }
-    set command [list $iverilog -g2012 -o $image]
+    set directory [run_folder $directory]
+    set image [file join $directory model_[incr images].vvp]
+    file delete $image
+    set command [list env TMPDIR=$directory $iverilog -g2012 -o $image]
     foreach define $defines {
         lappend command -D$define
     }
@@ -87,11 +88,10 @@ proc ilro::model::compile {params directory} {
     return $image
 }
 
-# Runs an image with the given stimulus and returns the parsed output.
 proc ilro::model::run {image directory f_in t_inj t_stop code} {
     variable vvp
     variable en_time
-    set output [file join $directory [file rootname [file tail $image]].out]
+    set output [file join [run_folder $directory] [file rootname [file tail $image]].out]
     file delete $output
     set command [list $vvp -n $image +f_in=$f_in +t_en=$en_time +t_inj=$t_inj \
         +t_stop=$t_stop +code=$code +out=$output]
@@ -104,8 +104,7 @@ proc ilro::model::run {image directory f_in t_inj t_stop code} {
     return [read_run $output]
 }
 
-# Reads a model output file into a dict: t_nat, en, inj and end (seconds) and the lists
-# ref_rise, clk_rise and clk_fall. Every line must parse and the file must end at end.
+# times and edge lists of a run
 proc ilro::model::read_run {path} {
     if {![file exists $path]} {
         error "model output $path is missing"
@@ -151,13 +150,18 @@ proc ilro::model::read_run {path} {
 
 # figures
 
-# Settled period, high and low times of the free oscillator, in seconds.
-proc ilro::model::free_times {params {directory ""}} {
+proc ilro::model::free_times {params directory} {
+    return [settled_times [compile $params $directory] $directory $params]
+}
+
+proc ilro::model::free_frequency {params directory} {
+    return [expr {1.0 / [dict get [free_times $params $directory] period]}]
+}
+
+# last of twelve free cycles
+proc ilro::model::settled_times {image directory params} {
     variable en_time
-    set directory [scratch $directory]
-    set image [compile $params $directory]
-    set guess [natural_period $params]
-    set t_stop [expr {$en_time + 12.0 * $guess}]
+    set t_stop [expr {$en_time + 12.0 * [natural_period $params]}]
     set result [run $image $directory 0 $t_stop $t_stop 0]
     set rising [dict get $result clk_rise]
     set falling [dict get $result clk_fall]
@@ -180,12 +184,7 @@ proc ilro::model::free_times {params {directory ""}} {
         low [expr {[lindex $rising end] - $fall}] t_nat [dict get $result t_nat]]
 }
 
-proc ilro::model::free_frequency {params {directory ""}} {
-    return [expr {1.0 / [dict get [free_times $params $directory] period]}]
-}
-
-# Free period from the charge equations, the loop delay and its overshoot included; only sizes
-# the runs.
+# only sizes the runs
 proc ilro::model::natural_period {params} {
     dict with params {
         set delta [expr {$v_th_h - $v_th_l}]
@@ -194,20 +193,19 @@ proc ilro::model::natural_period {params} {
     }
 }
 
-# Phase error in percent as the transistor lock bench measures it: the injection goes from
-# code 0 to code after ten free periods, and the run lasts 72 output periods more.
+# judged as on the lock bench
 proc ilro::model::lock_run {image directory f_in harmonic code period} {
     variable en_time
+    variable lock_cycles
     set t_inj [expr {$en_time + 10.0 * $period}]
     set output_period [expr {$harmonic / double($f_in)}]
-    set t_stop [expr {$t_inj + 72.0 * $output_period + 20e-9}]
+    set t_stop [expr {$t_inj + $lock_cycles * $output_period + 20e-9}]
     set result [run $image $directory $f_in $t_inj $t_stop $code]
     set rising [dict get $result clk_rise]
-    if {[catch {ilro::measure::check_running $rising $t_inj $t_stop $output_period} after]} {
-        # Far above the free frequency the window of 72 input periods holds fewer clk cycles
-        # than the check asks for. A clk that still runs at about its own period there is
-        # slower than ref/N, so it is not locked; one that stopped is an error.
-        if {[catch {ilro::measure::check_running $rising $t_inj $t_stop $period 40 1.5}]} {
+    if {[catch {ilro::measure::check_running $rising $t_inj $t_stop $output_period $lock_cycles} after]} {
+        # far above the free frequency a clk still running slower than ref/N is unlocked
+        set free_cycles [expr {int(($t_stop - $t_inj) / $period)}]
+        if {[catch {ilro::measure::check_running $rising $t_inj $t_stop $period $free_cycles}]} {
             error $after
         }
         if {[llength $rising] < 2 || ([lindex $rising end] - [lindex $rising end-1]) <= 1.001 * $output_period} {
@@ -216,14 +214,13 @@ proc ilro::model::lock_run {image directory f_in harmonic code period} {
         return [dict create slower 1]
     }
     set phases [ilro::measure::ref_phase $after [dict get $result ref_rise] $harmonic]
-    return [dict create slower 0 phase_error_pct [ilro::measure::phase_error_pct $phases 20] phases $phases]
+    return [dict create slower 0 phase_error_pct [ilro::measure::phase_error_pct $phases] phases $phases]
 }
 
-proc ilro::model::phase_error {params f_in harmonic {code 2} {directory ""}} {
+proc ilro::model::phase_error {params f_in harmonic code directory} {
     if {$f_in <= 0} {
         error "input frequency must be positive, not $f_in"
     }
-    set directory [scratch $directory]
     set image [compile $params $directory]
     set figures [lock_run $image $directory $f_in $harmonic $code [natural_period $params]]
     if {[dict get $figures slower]} {
@@ -232,16 +229,14 @@ proc ilro::model::phase_error {params f_in harmonic {code 2} {directory ""}} {
     return [dict get $figures phase_error_pct]
 }
 
-# Edge of lock on each side of harmonic times the free frequency, by bisection on the
-# detuning in percent to resolution, with lock meaning a phase error of at most 5%.
-proc ilro::model::half_range {params harmonic {code 2} {directory ""} {resolution 0.01}} {
-    set directory [scratch $directory]
+# bisection each side, one image
+proc ilro::model::half_range {params harmonic code directory {resolution 0.01}} {
     set image [compile $params $directory]
-    set f_nat [free_frequency $params $directory]
+    set f_nat [expr {1.0 / [dict get [settled_times $image $directory $params] period]}]
     set centre [expr {$harmonic * $f_nat}]
     set period [expr {1.0 / $f_nat}]
 
-    # first guess from the ideal half-range, alpha/N for a square, 2 alpha/(pi N) for a sinusoid
+    # first guess from alpha/N for a square, 2 alpha/(pi N) for a sinusoid
     set amplitude [expr {$code * [dict get $params i_unit]}]
     set alpha [expr {$amplitude / (0.5 * ([dict get $params i_up] + [dict get $params i_dn]))}]
     if {[dict get $params shape] == 0} {
