@@ -74,7 +74,7 @@ if {![regexp {"detailedroute__route__drc_errors":\s*(\d+)} $route_metrics -> rou
     fail "5_2_route.json has no detailedroute__route__drc_errors"
 }
 
-# slack at each corner on the final layout
+# slack and gray bus skew at each corner on the final layout
 set env(RESULTS_DIR) $results
 set env(SDC_FILE) [file join $root flow constraint.sdc]
 set env(CORNERS) {slow fast}
@@ -88,25 +88,28 @@ if {[catch {exec openroad -no_init -threads 2 -exit [file join $root flow corner
 }
 set slacks [dict create]
 foreach line [split [read_text $slack_log] \n] {
-    if {[regexp {^corner_slack (\w+) (max|min) (\S+)$} $line -> corner check slack]} {
-        dict set slacks $corner $check $slack
+    if {[regexp {^corner_slack (\w+) (max|min|gray_skew) (\S+)$} $line -> corner check value]} {
+        dict set slacks $corner $check $value
     }
 }
 foreach corner $env(CORNERS) {
-    foreach check {max min} {
+    foreach check {max min gray_skew} {
         if {![dict exists $slacks $corner $check] || ![string is double -strict [dict get $slacks $corner $check]]} {
-            fail "no $check slack for corner $corner in $slack_log"
+            fail "no $check figure for corner $corner in $slack_log"
         }
     }
 }
 
 set setup [tcl::mathfunc::min {*}[lmap corner $env(CORNERS) {dict get $slacks $corner max}]]
 set hold [tcl::mathfunc::min {*}[lmap corner $env(CORNERS) {dict get $slacks $corner min}]]
+set skew [tcl::mathfunc::max {*}[lmap corner $env(CORNERS) {dict get $slacks $corner gray_skew}]]
 
-puts stderr [format "flow: %d s; slack setup/hold slow %s/%s, fast %s/%s ns" \
+puts stderr [format "flow: %d s; slack setup/hold slow %s/%s, fast %s/%s ns; gray skew slow %s, fast %s ns" \
     [expr {[clock seconds] - $start}] \
     [dict get $slacks slow max] [dict get $slacks slow min] \
-    [dict get $slacks fast max] [dict get $slacks fast min]]
+    [dict get $slacks fast max] [dict get $slacks fast min] \
+    [dict get $slacks slow gray_skew] [dict get $slacks fast gray_skew]]
 puts "route_violations = $route_violations"
 puts [format "setup_slack_ns = %.4f" $setup]
 puts [format "hold_slack_ns = %.4f" $hold]
+puts [format "gray_skew_ns = %.4f" $skew]

@@ -9,6 +9,7 @@ set output [ilro::logic::simulate $root $directory lockdet $sources lockdet_tb]
 set result [ilro::logic::parse_bench $output]
 
 source [file join $root bench lockdet listed_misses.tcl]
+set sorted [ilro::logic::sort_misses $result $listed_misses]
 
 foreach note [dict get $result notes] {
     puts "note $note"
@@ -20,21 +21,13 @@ dict for {name verdict} [dict get $result cases] {
     puts "case $name $verdict"
 }
 
-# failures of listed cases are printed apart and gate nothing
-set failures 0
-set listed 0
-foreach entry [dict get $result misses] {
-    if {[dict exists $listed_misses [lindex $entry 0]]} {
-        incr listed
-    } else {
-        incr failures
+# a listed miss excuses only the miss text it names
+foreach {name pattern reason} $listed_misses state [dict get $sorted states] count [dict get $sorted counts] {
+    switch $state {
+        passed {puts "listed miss $name passed this time"}
+        absent {puts "listed miss $name did not occur, the case failed otherwise"}
+        listed {puts "listed miss $name, $count matching '$pattern': $reason"}
     }
 }
-dict for {name reason} $listed_misses {
-    if {![dict exists [dict get $result cases] $name]} {
-        error "listed miss $name is not a case of the bench"
-    }
-    puts "listed miss $name ([dict get $result cases $name]): $reason"
-}
-puts "listed_failures = $listed"
-puts "failures = $failures"
+puts "listed_failures = [llength [dict get $sorted listed]]"
+puts "failures = [llength [dict get $sorted failures]]"

@@ -1,11 +1,17 @@
 current_design ilro_lockdet
 
-# clk at the fastest free-running part, ref at five times that
-create_clock -name clk -period 100 [get_ports clk]
-create_clock -name ref_clk -period 20 [get_ports ref_clk]
+# fastest free-running part, 10 MHz, locked at 1x and 8% fast, and ref at 5x
+create_clock -name clk -period 92.5 [get_ports clk]
+create_clock -name ref_clk -period 18.5 [get_ports ref_clk]
 
-# the two clocks only meet through the gray count
-set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks ref_clk]
+# clk samples the gray bus at any phase, so the bus takes a max delay well under one ref period and no hold check
+# OpenSTA spells -datapath_only as -ignore_clock_latency
+set gray_first_flops [get_pins {gray_meta*/D}]
+set_max_delay 4.0 -ignore_clock_latency -from [get_clocks ref_clk] -to $gray_first_flops
+set_false_path -hold -from [get_clocks ref_clk] -to $gray_first_flops
+
+# rst_n is released into the ref domain by its own synchroniser, and the count waits for that, so no ref edge times it
+set_false_path -from [get_ports rst_n] -to [get_clocks ref_clk]
 
 # harmonic and rst_n come from, and lock goes to, logic on clk
 set io_delay 20

@@ -6,7 +6,7 @@ module ilro_lockdet (
     output logic       lock
 );
 
-    // harmonic 0, 1, 2 select N = 1, 3, 5; 3 is not a harmonic and holds lock low
+    // harmonic 0, 1 and 2 select N = 1, 3 and 5, and 3 holds lock low
     localparam int COUNT_BITS = 8;
     localparam int ERROR_BITS = 10;
 
@@ -51,7 +51,7 @@ module ilro_lockdet (
         assign edges_now[bit_index] = ^(gray_sync >> bit_index);
     end
 
-    // expected ref edges per window of 8 clk cycles, and windows to qualify
+    // ref edges per window of 8 clk cycles, windows to qualify
     logic [5:0] expected;
     logic [5:0] qualify;
     logic       valid_harmonic;

@@ -76,10 +76,52 @@ test lockdet-2.4 {a garbled reset line is an error} -body {
     ilro::logic::parse_reset "sampled 35000\nunknown x"
 } -returnCodes error -match glob -result {*not understood*}
 
-# simulation
+# listed misses
 
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lockdet_test_[pid]]
+set two_misses "cases 2
+miss edge_3x_outside_sine lock held through the slip at cycle 237
+miss edge_3x_outside_sine only 1 slips in 6000 cycles, too few to show the rule
+case locked_1x pass
+case edge_3x_outside_sine fail
+failures 2"
+
+set slip_listed {edge_3x_outside_sine {lock held through the slip at cycle *} {one slip hidden}}
+
+test lockdet-2.5 {a listed miss excuses only the text it names} -body {
+    set sorted [ilro::logic::sort_misses [ilro::logic::parse_bench $two_misses] $slip_listed]
+    list [dict get $sorted failures] [dict get $sorted listed] [dict get $sorted states]
+} -result {{{edge_3x_outside_sine {only 1 slips in 6000 cycles, too few to show the rule}}} {{edge_3x_outside_sine {lock held through the slip at cycle 237}}} listed}
+
+test lockdet-2.6 {a listed miss of a case that passed is marked passed} -body {
+    set sorted [ilro::logic::sort_misses [ilro::logic::parse_bench $passing] {locked_1x {lock fell*} {reason}}]
+    list [dict get $sorted failures] [dict get $sorted states]
+} -result {{} passed}
+
+test lockdet-2.7 {a listed miss whose text did not occur is marked absent} -body {
+    set sorted [ilro::logic::sort_misses [ilro::logic::parse_bench $failing] {slip_1x_fast {lock fell*} {reason}}]
+    list [llength [dict get $sorted failures]] [dict get $sorted states]
+} -result {1 absent}
+
+test lockdet-2.8 {two entries of one case are counted apart} -body {
+    set sorted [ilro::logic::sort_misses [ilro::logic::parse_bench $two_misses] \
+        [concat $slip_listed {edge_3x_outside_sine {only * slips*} {too few}}]]
+    list [llength [dict get $sorted failures]] [dict get $sorted counts]
+} -result {0 {1 1}}
+
+test lockdet-2.9 {a listed miss that is not a case is an error} -body {
+    ilro::logic::sort_misses [ilro::logic::parse_bench $passing] {no_case {*} {reason}}
+} -returnCodes error -result {listed miss no_case is not a case of the bench}
+
+test lockdet-2.10 {listed misses that are not triples are an error} -body {
+    ilro::logic::sort_misses [ilro::logic::parse_bench $passing] {locked_1x {*}}
+} -returnCodes error -match glob -result {*not triples*}
+
+# simulation, in a folder of its own removed at the end
+
+close [file tempfile scratch lockdet_test]
+file delete $scratch
 file mkdir $scratch
+set project [file dirname [file dirname [file normalize [info script]]]]
 
 proc write_source {name text} {
     set channel [open [file join $::scratch $name] w]
@@ -108,5 +150,39 @@ test lockdet-3.4 {a simulation that ends in an error is an error} -setup {
 } -body {
     ilro::logic::simulate $scratch [file join $scratch run] fatal {fatal.sv} fatal
 } -returnCodes error -match glob -result {vvp failed on fatal*}
+
+test lockdet-3.5 {plusargs reach the simulation} -setup {
+    write_source echo.sv "module echo;\nstring word;\ninitial begin\nif (\$value\$plusargs(\"word=%s\", word)) \$display(\"%s\", word);\nend\nendmodule\n"
+} -body {
+    ilro::logic::simulate $scratch [file join $scratch run] echo {echo.sv} echo {+word=heard}
+} -result heard
+
+# the +-1 allowance, offset sweeps on copies of the detector as built and exact-count
+
+set sweeps {offset_sweep_1x offset_sweep_3x offset_sweep_5x}
+
+proc sweep_verdicts {patch} {
+    set copy [file join $::scratch [file rootname [file tail $patch]]]
+    file delete -force $copy
+    foreach source {rtl/ilro_lockdet.sv model/ilro_model.sv bench/lockdet/lockdet_tb.sv} {
+        file mkdir [file join $copy [file dirname $source]]
+        file copy [file join $::project $source] [file join $copy $source]
+    }
+    if {$patch ne ""} {
+        exec patch -s -d $copy -p1 -i [file join $::project $patch]
+    }
+    set output [ilro::logic::simulate $copy [file join $copy run] lockdet \
+        {rtl/ilro_lockdet.sv model/ilro_model.sv bench/lockdet/lockdet_tb.sv} lockdet_tb \
+        [list +cases=[join $::sweeps ,]]]
+    dict get [ilro::logic::parse_bench $output] cases
+}
+
+test lockdet-4.1 {the detector as built holds lock through every offset sweep} -body {
+    sweep_verdicts ""
+} -result {offset_sweep_1x pass offset_sweep_3x pass offset_sweep_5x pass}
+
+test lockdet-4.2 {an exact-count detector fails every offset sweep} -body {
+    sweep_verdicts tests/faults/lockdet_exact_count.patch
+} -result {offset_sweep_1x fail offset_sweep_3x fail offset_sweep_5x fail}
 
 file delete -force $scratch

@@ -3,72 +3,127 @@
 module lockdet_tb;
 
     localparam int MAX_SAMPLES = 8192;
-    localparam int CASES = 16;
+    localparam int CASES = 28;
 
-    // search for the edge of the lock range at 3x
+    // lock range search at 3x
     localparam int SEARCH_CYCLES = 3000;
     localparam int SEARCH_STEPS = 10;
     localparam real SEARCH_HIGH_PCT = 10.0;
 
+    // ref jitter, clipped at 4 sigma to keep the edges in order
+    localparam int JITTER_RMS_PS = 300;
+    localparam real JITTER_CLIP_NS = 1.2;
+    localparam int JITTER_SEED = 7919;
+
+    // offset sweep through a sampling edge
+    localparam real SWEEP_SPAN_NS = 1.5;
+    localparam int SWEEP_CYCLES = 480;
+    localparam int SWEEP_HOLD_CYCLES = 80;
+    localparam real RAMP_NS_PER_CYCLE = 0.5;
+
     logic       en = 1'b0;
     logic       sine = 1'b0;
     logic       ref_clk = 1'b0;
+    logic       ref_at_detector = 1'b0;
     logic       rst_n = 1'b0;
     logic [2:0] code = 3'd0;
     logic [1:0] harmonic = 2'd0;
     wire        clk_square, clk_sine, clk;
     wire        lock;
 
-    // square and sinusoidal injection; only the selected model runs
+    // square and sinusoidal models, one enabled
     ilro_model model_square (.en(en && !sine), .ref_in(ref_clk), .code(code), .clk(clk_square));
     ilro_model #(.shape(1)) model_sine (.en(en && sine), .ref_in(ref_clk), .code(code), .clk(clk_sine));
     assign clk = sine ? clk_sine : clk_square;
 
-    ilro_lockdet dut (.clk(clk), .ref_clk(ref_clk), .rst_n(rst_n), .harmonic(harmonic), .lock(lock));
+    ilro_lockdet dut (.clk(clk), .ref_clk(ref_at_detector), .rst_n(rst_n), .harmonic(harmonic), .lock(lock));
 
-    // reference
-    real ref_period_ns = 100.0;
-    bit  ref_running = 1'b0;
+    // jittered reference
+    real    ref_period_ns = 100.0;
+    bit     ref_running = 1'b0;
+    bit     jitter_on = 1'b1;
+    integer jitter_seed = JITTER_SEED;
+    real    ref_grid_ns;
+    real    ref_edge_grid_ns;
+    real    jitter_ns;
+    real    edge_wait_ns;
 
     always begin
         wait (ref_running);
-        #(ref_period_ns / 2.0);
-        if (ref_running)
-            ref_clk = ~ref_clk;
+        ref_grid_ns = $realtime;
+        while (ref_running) begin
+            ref_grid_ns += ref_period_ns / 2.0;
+            jitter_ns = jitter_on ? $dist_normal(jitter_seed, 0, JITTER_RMS_PS) / 1000.0 : 0.0;
+            if (jitter_ns > JITTER_CLIP_NS)
+                jitter_ns = JITTER_CLIP_NS;
+            if (jitter_ns < -JITTER_CLIP_NS)
+                jitter_ns = -JITTER_CLIP_NS;
+            edge_wait_ns = ref_grid_ns + jitter_ns - $realtime;
+            #(edge_wait_ns > 0.0 ? edge_wait_ns : 0.0);
+            if (ref_running) begin
+                ref_edge_grid_ns = ref_grid_ns;
+                ref_clk = ~ref_clk;
+            end
+        end
     end
 
-    // phase of clk against ref/N, in ref cycles, from the start of a segment
+    // ref at the detector, delayed by the sweep
+    real ref_delay_ns = 0.0;
+    always @(ref_clk)
+        ref_at_detector <= #(ref_delay_ns) ref_clk;
+
+    // phase against the ref grid over N, in ref cycles
     int  harmonic_number = 1;
     bit  segment_pending = 1'b0;
     bit  segment_active = 1'b0;
-    int  ref_rises;
     int  clk_rises;
-    real last_ref_rise_ns;
+    real segment_origin_ns;
     real slip_phase;
+    real since_rise_ns;
     real edge_gap_ns;
 
     always @(posedge ref_clk)
         if (segment_pending) begin
             segment_pending = 1'b0;
             segment_active = 1'b1;
-            ref_rises = 0;
             clk_rises = 0;
-            last_ref_rise_ns = $realtime;
-        end else begin
-            ref_rises++;
-            last_ref_rise_ns = $realtime;
+            segment_origin_ns = ref_edge_grid_ns;
         end
 
     always @(posedge clk)
         if (segment_active) begin
-            real since_rise_ns;
+            real ref_cycles;
             clk_rises++;
-            since_rise_ns = $realtime - last_ref_rise_ns;
-            slip_phase = ref_rises + since_rise_ns / ref_period_ns - harmonic_number * clk_rises;
+            ref_cycles = ($realtime - segment_origin_ns) / ref_period_ns;
+            slip_phase = ref_cycles - harmonic_number * clk_rises;
+            since_rise_ns = (ref_cycles - $floor(ref_cycles)) * ref_period_ns;
             edge_gap_ns = since_rise_ns < ref_period_ns - since_rise_ns ? since_rise_ns : ref_period_ns - since_rise_ns;
         end
 
-    // one sample per clk cycle, taken on the falling edge
+    // count as the first synchroniser flop reads it
+    int detector_rises = 0;
+    int read_now = 0;
+    int read_before = 0;
+    bit reads_counted = 1'b0;
+    int reads_short, reads_long, reads_other;
+
+    always @(posedge ref_at_detector)
+        detector_rises++;
+
+    always @(posedge clk) begin
+        read_before = read_now;
+        read_now = detector_rises;
+        if (reads_counted) begin
+            if (read_now - read_before == harmonic_number - 1)
+                reads_short++;
+            else if (read_now - read_before == harmonic_number + 1)
+                reads_long++;
+            else if (read_now - read_before != harmonic_number)
+                reads_other++;
+        end
+    end
+
+    // one sample a cycle, on the falling edge
     bit   recording = 1'b0;
     int   samples = 0;
     real  phase_log [0:MAX_SAMPLES-1];
@@ -84,6 +139,32 @@ module lockdet_tb;
             end
             samples++;
         end
+
+    // case selection, +cases=NAME,NAME
+    string selection = "";
+
+    function automatic int selected_count();
+        int count;
+        if (selection == "")
+            return CASES;
+        count = 1;
+        for (int index = 0; index < selection.len(); index++)
+            if (selection[index] == ",")
+                count++;
+        return count;
+    endfunction
+
+    function automatic bit selected(input string name);
+        string padded, wanted;
+        if (selection == "")
+            return 1'b1;
+        padded = {",", selection, ","};
+        wanted = {",", name, ","};
+        for (int index = 0; index + wanted.len() <= padded.len(); index++)
+            if (padded.substr(index, index + wanted.len() - 1) == wanted)
+                return 1'b1;
+        return 1'b0;
+    endfunction
 
     // case bookkeeping
     int    failures = 0;
@@ -106,10 +187,18 @@ module lockdet_tb;
         return number == 1 ? 38 : number == 3 ? 13 : 8;
     endfunction
 
-    // cycles from the end of acquisition to lock: the qualification, the window in progress,
-    // the priming window, one restart as the phase settles, and the synchroniser
+    // cycles from settling to lock
     function automatic int rise_allowance(input int number);
         return 8 * (qualify_windows(number) + 3) + 4;
+    endfunction
+
+    // jitter seed of each case
+    function automatic integer seed_of(input string name);
+        integer seed;
+        seed = JITTER_SEED;
+        for (int index = 0; index < name.len(); index++)
+            seed = (seed * 31 + name[index]) % 1000003;
+        return seed;
     endfunction
 
     task automatic stop_ref;
@@ -130,7 +219,7 @@ module lockdet_tb;
         segment_pending = 1'b1;
     endtask
 
-    // waits for clk cycles, and gives up when clk stops for 20 free periods
+    // gives up after 20 free periods without clk
     task automatic run_cycles(input int cycles);
         int target;
         target = samples + cycles;
@@ -153,6 +242,8 @@ module lockdet_tb;
         stop_ref;
         #500;
 
+        jitter_seed = seed_of(name);
+        ref_delay_ns = 0.0;
         harmonic = select;
         code = injection;
         start_ref(number, detune_pct);
@@ -182,8 +273,7 @@ module lockdet_tb;
 
     // log analysis
 
-    // first cycle from which the phase stays within tol clk cycles of its value at stop;
-    // -1 when the last settle_cycles are not that steady
+    // first cycle of a steady phase, or -1
     function automatic int settled_from(input int start, input int stop, input int number,
                                         input int settle_cycles);
         real final_phase, tolerance;
@@ -211,9 +301,8 @@ module lockdet_tb;
         return -1;
     endfunction
 
-    // counts ref cycles slipped; at N times the clk frequency an injection-locked clk has N
-    // stable phases a ref cycle apart, so a slip near the range edge is one ref cycle, not N.
-    // each slip is placed where the phase is half way
+    // Ref cycles slipped, each placed half way. A clk locked at N times has N stable phases,
+    // so a slip near the range edge is one ref cycle.
     int slip_at [0:MAX_SAMPLES-1];
 
     function automatic int count_slips(input int start, input int stop);
@@ -230,7 +319,7 @@ module lockdet_tb;
         return slips;
     endfunction
 
-    // checks that lock rises within the allowance after the oscillator settles and holds to stop
+    // lock rises in time and holds
     task automatic check_acquires(input int start, input int stop, input int number, input string what);
         int settled, risen, fallen;
         settled = settled_from(start, stop, number, 200);
@@ -255,6 +344,8 @@ module lockdet_tb;
     // the cases
 
     task automatic case_locked(input string name, input int number, input int cycles);
+        if (!selected(name))
+            return;
         begin_case(name, number, 2, 1.0, select_of(number));
         run_cycles(cycles);
         if (!clk_dead)
@@ -262,24 +353,106 @@ module lockdet_tb;
         end_case;
     endtask
 
-    // free-running clk slipping 1% a cycle against ref/N: lock must never read high
-    task automatic case_slip(input string name, input int number, input real detune_pct, input int cycles);
-        int risen, slips, expected_slips;
-        begin_case(name, number, 0, detune_pct, select_of(number));
-        run_cycles(cycles);
+    // Offset sweep while locked. Reads of the count and one less both occur, and lock must hold.
+    task automatic case_offset_sweep(input string name, input int number);
+        int  before_sweep, stop;
+        real offset_ns, anchor_ns, gap_ns, start_ns, end_ns;
+        if (!selected(name))
+            return;
+        begin_case(name, number, 2, 1.0, select_of(number));
+        before_sweep = rise_allowance(number) + 40 > 240 ? rise_allowance(number) + 40 : 240;
+        run_cycles(before_sweep);
+
+        // clk edge past the last ref grid edge, unwrapped about the first reading
+        gap_ns = 0.0;
+        for (int cycle = 0; cycle < 16; cycle++) begin
+            run_cycles(1);
+            offset_ns = since_rise_ns;
+            if (cycle == 0)
+                anchor_ns = offset_ns;
+            if (offset_ns - anchor_ns > ref_period_ns / 2.0)
+                offset_ns -= ref_period_ns;
+            if (anchor_ns - offset_ns > ref_period_ns / 2.0)
+                offset_ns += ref_period_ns;
+            gap_ns += offset_ns / 16.0;
+        end
+        if (gap_ns < 0.0)
+            gap_ns += ref_period_ns;
+        start_ns = gap_ns > SWEEP_SPAN_NS ? gap_ns - SWEEP_SPAN_NS : 0.0;
+        end_ns = gap_ns + SWEEP_SPAN_NS;
+
+        // fast ramp short of the edge, then the sweep
+        while (ref_delay_ns < start_ns && !clk_dead) begin
+            ref_delay_ns = ref_delay_ns + RAMP_NS_PER_CYCLE < start_ns ? ref_delay_ns + RAMP_NS_PER_CYCLE : start_ns;
+            run_cycles(1);
+        end
+        reads_short = 0;
+        reads_long = 0;
+        reads_other = 0;
+        reads_counted = 1'b1;
+        for (int cycle = 1; cycle <= SWEEP_CYCLES && !clk_dead; cycle++) begin
+            ref_delay_ns = start_ns + (end_ns - start_ns) * cycle / SWEEP_CYCLES;
+            run_cycles(1);
+        end
+        run_cycles(SWEEP_HOLD_CYCLES);
+        reads_counted = 1'b0;
+        stop = samples;
+
         if (!clk_dead) begin
-            slips = count_slips(0, cycles);
-            expected_slips = int'(cycles * number * (detune_pct < 0.0 ? -detune_pct : detune_pct) / 100.0);
-            if (slips < expected_slips - 2 || slips > expected_slips + 2)
-                miss($sformatf("clk slipped %0d ref cycles where %0d were set", slips, expected_slips));
-            risen = first_lock(0, cycles);
-            if (risen >= 0)
-                miss($sformatf("lock rose at cycle %0d on a slipping clk", risen));
+            check_acquires(0, stop, number, "through the offset sweep");
+            $display("note %s ref delayed %0.2f to %0.2f ns at the detector, clk edge %0.2f ns past the ref edge, reads one short in %0d cycles and one long in %0d",
+                     name, start_ns, end_ns, gap_ns, reads_short, reads_long);
+            if (reads_short == 0 || reads_long == 0)
+                miss($sformatf("reads one short in %0d cycles and one long in %0d, so the sweep cannot show the allowance",
+                               reads_short, reads_long));
+            if (reads_other > 0)
+                miss($sformatf("%0d reads moved by more than one edge", reads_other));
         end
         end_case;
     endtask
 
-    // lock range at 3x by bisection on the detuning, with the oscillator's phase as the judge
+    // Free-running slip. The error must leave +-1 within 3/(N delta) cycles of its baseline, and
+    // lock rises 8Q cycles after that.
+    task automatic case_slip(input string name, input int number, input real detune_pct, input int cycles);
+        int  slips, expected_slips, risen, fallen, high_cycles, longest, allowed, rises;
+        real slip_per_cycle, certain_cycles;
+        if (!selected(name))
+            return;
+        begin_case(name, number, 0, detune_pct, select_of(number));
+        run_cycles(cycles);
+        if (!clk_dead) begin
+            slip_per_cycle = number * (detune_pct < 0.0 ? -detune_pct : detune_pct) / 100.0;
+            slips = count_slips(0, cycles);
+            expected_slips = int'(cycles * slip_per_cycle);
+            if (slips < expected_slips - 2 || slips > expected_slips + 2)
+                miss($sformatf("clk slipped %0d ref cycles where %0d were set", slips, expected_slips));
+
+            certain_cycles = 3.0 / slip_per_cycle;
+            allowed = 8 * int'($ceil(certain_cycles / 8.0 - 1e-6)) - 8 * qualify_windows(number);
+            rises = 0;
+            longest = 0;
+            risen = first_lock(0, cycles);
+            while (risen >= 0) begin
+                rises++;
+                fallen = first_unlock(risen, cycles);
+                high_cycles = (fallen < 0 ? cycles : fallen) - risen;
+                if (high_cycles > longest)
+                    longest = high_cycles;
+                if (allowed <= 0)
+                    miss($sformatf("lock rose at cycle %0d on a slipping clk", risen));
+                else if (high_cycles > allowed)
+                    miss($sformatf("lock held %0d cycles from cycle %0d, at most %0d on this slip",
+                                   high_cycles, risen, allowed));
+                risen = fallen < 0 ? -1 : first_lock(fallen, cycles);
+            end
+            if (allowed > 0)
+                $display("note %s lock rose %0d times, high for at most %0d cycles of %0d allowed",
+                         name, rises, longest, allowed);
+        end
+        end_case;
+    endtask
+
+    // bisection on the detuning, the oscillator's phase the judge
     task automatic locks_at(input real detune_pct, output bit locked);
         begin_case("search", 3, 2, detune_pct, select_of(3));
         run_cycles(SEARCH_CYCLES);
@@ -288,8 +461,9 @@ module lockdet_tb;
     endtask
 
     task automatic search_edge(output real inside_pct, output real outside_pct);
-        real middle_pct;
-        bit  locked;
+        real   middle_pct;
+        bit    locked;
+        string shape_name;
         inside_pct = -1.0;
         outside_pct = -1.0;
         locks_at(0.0, locked);
@@ -309,11 +483,13 @@ module lockdet_tb;
                 outside_pct = middle_pct;
         end
         if (sine)
-            $display("note sinusoidal lock range at 3x found between %0.3f%% and %0.3f%% detuning",
-                     inside_pct, outside_pct);
+            shape_name = "sinusoidal";
+        else if (jitter_on)
+            shape_name = "square";
         else
-            $display("note square lock range at 3x found between %0.3f%% and %0.3f%% detuning",
-                     inside_pct, outside_pct);
+            shape_name = "square, no jitter,";
+        $display("note %s lock range at 3x found between %0.3f%% and %0.3f%% detuning",
+                 shape_name, inside_pct, outside_pct);
     endtask
 
     function automatic void no_edge(input string name);
@@ -323,8 +499,10 @@ module lockdet_tb;
         $display("case %s fail", name);
     endfunction
 
-    // the largest detuning found locked
+    // largest detuning found locked
     task automatic case_edge_inside(input string name, input real detune_pct, input int cycles);
+        if (!selected(name))
+            return;
         if (detune_pct < 0.0) begin
             no_edge(name);
             return;
@@ -339,10 +517,11 @@ module lockdet_tb;
         end_case;
     endtask
 
-    // the smallest detuning found unlocked; the clk slips between quasi-locked stretches,
-    // and lock must be low at some cycle around every slip
+    // smallest detuning found unlocked, lock low around every slip
     task automatic case_edge_outside(input string name, input real detune_pct, input int cycles);
         int slips, low_seen, high_cycles;
+        if (!selected(name))
+            return;
         if (detune_pct < 0.0) begin
             no_edge(name);
             return;
@@ -372,6 +551,8 @@ module lockdet_tb;
 
     task automatic case_ref_stop(input string name);
         int stopped_at, restarted_at, stop, fallen;
+        if (!selected(name))
+            return;
         begin_case(name, 3, 2, 1.0, select_of(3));
         run_cycles(400);
         if (!clk_dead)
@@ -406,6 +587,8 @@ module lockdet_tb;
     // harmonic and ref move from 3x to 5x together while locked
     task automatic case_harmonic_change(input string name);
         int changed_at, stop;
+        if (!selected(name))
+            return;
         begin_case(name, 3, 2, 1.0, select_of(3));
         run_cycles(400);
         if (!clk_dead)
@@ -426,9 +609,11 @@ module lockdet_tb;
         end_case;
     endtask
 
-    // harmonic 3 selects no harmonic: lock stays low on a locked 1x clk
+    // harmonic 3, lock low on a locked 1x clk
     task automatic case_no_harmonic(input string name);
         int risen;
+        if (!selected(name))
+            return;
         begin_case(name, 1, 2, 1.0, 2'd3);
         run_cycles(800);
         risen = first_lock(0, 800);
@@ -439,12 +624,14 @@ module lockdet_tb;
 
     task automatic case_reset_mid_window(input string name);
         int asserted_at, released_at, stop, risen, fallen, settled;
+        if (!selected(name))
+            return;
         begin_case(name, 3, 2, 1.0, select_of(3));
         run_cycles(400);
         if (!clk_dead)
             check_acquires(0, 400, 3, "before reset");
 
-        // assert half way through a window and away from any clk edge
+        // half way through a window and away from any clk edge
         while (dut.window_cycles != 3'd3 && !clk_dead)
             run_cycles(1);
         #(0.2 * free_period_ns) rst_n = 1'b0;
@@ -481,9 +668,11 @@ module lockdet_tb;
         end_case;
     endtask
 
-    // 40 ref edges a window wrap the 8-bit count every 6.4 windows
+    // 8-bit count wraps every 6.4 windows at 5x
     task automatic case_count_wrap(input string name, input int cycles);
         int risen, wraps;
+        if (!selected(name))
+            return;
         begin_case(name, 5, 2, 1.0, select_of(5));
         run_cycles(cycles);
         if (!clk_dead) begin
@@ -519,24 +708,50 @@ module lockdet_tb;
 
     initial begin
         real inside_pct, outside_pct;
-        $display("cases %0d", CASES);
+        if (!$value$plusargs("cases=%s", selection))
+            selection = "";
+        $display("cases %0d", selected_count());
         measure_free_period;
 
         case_locked("locked_1x", 1, 1500);
         case_locked("locked_3x", 3, 800);
         case_locked("locked_5x", 5, 600);
+        case_offset_sweep("offset_sweep_1x", 1);
+        case_offset_sweep("offset_sweep_3x", 3);
+        case_offset_sweep("offset_sweep_5x", 5);
         case_slip("slip_1x_fast", 1, 1.0, 5000);
         case_slip("slip_1x_slow", 1, -1.0, 5000);
         case_slip("slip_3x_fast", 3, 1.0, 5000);
         case_slip("slip_3x_slow", 3, -1.0, 5000);
-        search_edge(inside_pct, outside_pct);
-        case_edge_inside("edge_3x_inside", inside_pct, SEARCH_CYCLES);
-        case_edge_outside("edge_3x_outside", outside_pct, 6000);
-        sine = 1'b1;
-        search_edge(inside_pct, outside_pct);
-        case_edge_inside("edge_3x_inside_sine", inside_pct, SEARCH_CYCLES);
-        case_edge_outside("edge_3x_outside_sine", outside_pct, 6000);
-        sine = 1'b0;
+        case_slip("slip_5x_fast", 5, 1.0, 5000);
+        case_slip("slip_5x_slow", 5, -1.0, 5000);
+        case_slip("slip_1x_fast_half", 1, 0.5, 3000);
+        case_slip("slip_1x_slow_half", 1, -0.5, 3000);
+        case_slip("slip_3x_fast_half", 3, 0.5, 3000);
+        case_slip("slip_3x_slow_half", 3, -0.5, 3000);
+        case_slip("slip_5x_fast_half", 5, 0.5, 3000);
+        case_slip("slip_5x_slow_half", 5, -0.5, 3000);
+
+        if (selected("edge_3x_inside") || selected("edge_3x_outside")) begin
+            search_edge(inside_pct, outside_pct);
+            case_edge_inside("edge_3x_inside", inside_pct, SEARCH_CYCLES);
+            case_edge_outside("edge_3x_outside", outside_pct, 6000);
+        end
+        // range edge without jitter, where the square slips steadily
+        if (selected("edge_3x_outside_no_jitter")) begin
+            jitter_on = 1'b0;
+            search_edge(inside_pct, outside_pct);
+            case_edge_outside("edge_3x_outside_no_jitter", outside_pct, 6000);
+            jitter_on = 1'b1;
+        end
+        if (selected("edge_3x_inside_sine") || selected("edge_3x_outside_sine")) begin
+            sine = 1'b1;
+            search_edge(inside_pct, outside_pct);
+            case_edge_inside("edge_3x_inside_sine", inside_pct, SEARCH_CYCLES);
+            case_edge_outside("edge_3x_outside_sine", outside_pct, 6000);
+            sine = 1'b0;
+        end
+
         case_ref_stop("ref_stop");
         case_harmonic_change("harmonic_change");
         case_no_harmonic("harmonic_none");

@@ -2,13 +2,11 @@ package require Tcl 8.6
 package provide ilro::logic 1.0
 
 namespace eval ilro::logic {
-    namespace export run_directory simulate parse_bench parse_reset
+    namespace export run_directory simulate parse_bench parse_reset sort_misses
 }
 
 # Icarus
 
-# The run folder of a bench script: its one argument, else signoff's
-# SIGNOFF_DIR. Without either the script prints its usage and exits with 2.
 proc ilro::logic::run_directory {arguments script} {
     if {[llength $arguments] == 1} {
         return [lindex $arguments 0]
@@ -20,9 +18,8 @@ proc ilro::logic::run_directory {arguments script} {
     exit 2
 }
 
-# Compiles the sources (relative to root) with top as the root module in
-# directory and runs the result there. Returns what the simulation printed.
-proc ilro::logic::simulate {root directory name sources top} {
+# sources relative to root, plusargs to vvp
+proc ilro::logic::simulate {root directory name sources top {plusargs {}}} {
     set paths {}
     foreach source $sources {
         set path [file join $root $source]
@@ -41,7 +38,7 @@ proc ilro::logic::simulate {root directory name sources top} {
     if {$message ne ""} {
         puts stderr $message
     }
-    if {[catch {exec vvp -n $program 2>@1} output]} {
+    if {[catch {exec vvp -n $program {*}$plusargs 2>@1} output]} {
         error "vvp failed on $name: $output"
     }
     if {[string trim $output] eq ""} {
@@ -52,10 +49,7 @@ proc ilro::logic::simulate {root directory name sources top} {
 
 # bench output
 
-# Reads the lines of the detector's bench: "cases N" first, then "note TEXT",
-# "miss CASE TEXT" and "case NAME pass|fail" lines, and "failures N" last.
-# Every miss is one failure and belongs to a case that failed. Returns a dict
-# with failures, cases (name and verdict, in order), misses and notes.
+# cases first, then notes, misses and verdicts, failures last
 proc ilro::logic::parse_bench {text} {
     set lines {}
     foreach line [split $text \n] {
@@ -127,8 +121,57 @@ proc ilro::logic::parse_bench {text} {
     return [dict create failures $failures cases $cases misses $misses notes $notes]
 }
 
-# Reads the reset test's "sampled N" and "unknown N" lines, nothing else.
-# Returns a dict with sampled and unknown.
+# listed misses: case, a glob of the miss text it excuses, reason
+proc ilro::logic::sort_misses {result listed} {
+    if {[llength $listed] % 3 != 0} {
+        error "the listed misses are not triples of case, text and reason"
+    }
+    set cases [dict get $result cases]
+    set entries {}
+    foreach {name pattern reason} $listed {
+        if {![dict exists $cases $name]} {
+            error "listed miss $name is not a case of the bench"
+        }
+        lappend entries [list $name $pattern]
+    }
+
+    # each miss goes to the first entry of its case whose text matches
+    set failures {}
+    set excused {}
+    set counts [lrepeat [llength $entries] 0]
+    foreach miss [dict get $result misses] {
+        lassign $miss name text
+        set found -1
+        set index 0
+        foreach entry $entries {
+            lassign $entry listed_name pattern
+            if {$listed_name eq $name && [string match $pattern $text]} {
+                set found $index
+                break
+            }
+            incr index
+        }
+        if {$found < 0} {
+            lappend failures $miss
+        } else {
+            lappend excused $miss
+            lset counts $found [expr {[lindex $counts $found] + 1}]
+        }
+    }
+
+    set states {}
+    foreach entry $entries count $counts {
+        if {[dict get $cases [lindex $entry 0]] eq "pass"} {
+            lappend states passed
+        } elseif {$count == 0} {
+            lappend states absent
+        } else {
+            lappend states listed
+        }
+    }
+    return [dict create failures $failures listed $excused counts $counts states $states]
+}
+
 proc ilro::logic::parse_reset {text} {
     set result {}
     foreach line [split $text \n] {
