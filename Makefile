@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 CELLS := $(basename $(notdir $(wildcard layout/ilro_*.tcl)))
 
-.PHONY: sim test check pending lock blocks extremes layout pictures plots
+.PHONY: sim test check results pending lock blocks extremes layout pictures plots
 
 sim: layout
 	$(SIGNOFF) sim signoff/ilro.toml lock --corner $(CORNER) --at harmonic=3 --at detune_pct=1
@@ -37,15 +37,22 @@ extremes: layout
 lock:
 	$(SIGNOFF) lock
 
-# every configuration is run even when one fails; pending is printed either way
+# every configuration is run even when one fails; the results tables of the README and the
+# datasheet must equal this run's, and pending is printed either way
 check: test layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
+	echo "== results tables"; \
+	tclsh doc/results.tcl check || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# the results tables of the README and the datasheet, from the last signoff run of each configuration
+results:
+	tclsh doc/results.tcl write
 
 pending:
 	@echo "== signoff/pending"

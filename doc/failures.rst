@@ -306,3 +306,52 @@ its own period and slower than ref/N now counts as unlocked, and one that
 stops is still an error. The comparator delay bench also ran out of its
 transient at a ramp of 8 uA while the model's comparator was being fitted,
 and its transient is now 760 ns long.
+
+Lock runs at the default tolerance
+----------------------------------
+
+With the lock deck in one transient, a run at tt, 3x and 1% at ngspice's
+default reltol took 43 s of CPU against 98 s at 1e-4, but its free frequency
+read 7.904 MHz against 7.807 MHz and its phase error 1.60% against 0.019%. A
+maximum step of 2 ns at 1e-4 read 8.107 MHz and no lock, and reltol 3e-4 read
+7.931 MHz. Halving the step to 0.5 ns moved the free frequency by 0.007%, so
+the deck keeps reltol 1e-4 and a 1 ns step. The lock_detect deck runs at the
+default, where its figures (lock at cycle 114, no fall) did not move.
+
+Reference coupling into the free period
+---------------------------------------
+
+The lock deck runs its free stretch with the reference at a guess of N x 8 MHz
+and the injection code at 0. The four free periods that set the reference then
+spread by up to 0.14% (0.005% at 3x and -1.5%, 0.11% at 3x and +1%, at tt),
+because the reference's edges still reach vc through the off transconductor's
+switches and beat with clk. The spread is printed with every run, and the
+agreement bench widens its bracket by it.
+
+Lock criterion over the last 20 cycles
+--------------------------------------
+
+Judging only the last 20 of 72 cycles counted runs near the edge of lock that
+slipped before cycle 53 as locked, which put the published case's 5x
+half-range at 445.6 kHz against 419.5 kHz at 3x. Judging every cycle from the
+25th gives 415.3 kHz, and the spread of the odd half-ranges fell from 6.2% to
+1.0%.
+
+Detector bench with jittered reference
+--------------------------------------
+
+Seeded ref jitter of 300 ps rms narrowed the square's 3x range that the
+detector's bench finds from 4.16% to 3.96%. Just outside it the clk slips by
+one ref cycle at random and rarely, which moves the count error by one, so
+lock stays high (edge_3x_outside, now a listed miss beside the same case
+without jitter, which passes). At 5x the locked clk edge sits 0.8 ns before a
+ref edge, so reads already mix without the offset sweep.
+
+Cross-clock checks without clock groups
+---------------------------------------
+
+With the asynchronous clock groups replaced by a bound on the Gray bus, the
+flow timed the release of rst_n into the ref domain (recovery slack -1.53 ns
+at the fast corner) and hold on the bus. Both have written exceptions: the
+reset is released by its own synchroniser, and clk samples the bus at any
+phase.

@@ -1,0 +1,86 @@
+if {[llength $argv] < 1} {
+    puts stderr "usage: tclsh doc/cpu_split.tcl RUN_FOLDER ..."
+    exit 2
+}
+
+# Each simulation runs on one thread, so its wall time stands in for its CPU time. Runs that a
+# command bench starts beside signoff's own can share a core, so the sums are upper bounds.
+
+proc span {start_file end_file} {
+    return [list [file mtime $start_file] [file mtime $end_file]]
+}
+
+# inner decks of a command bench: NAME.sp and its run.log in a folder of their own
+proc inner_spans {folder} {
+    set spans {}
+    foreach log [glob -nocomplain -directory $folder -type f */run.log] {
+        set deck [glob -nocomplain -directory [file dirname $log] -type f *.sp]
+        if {[llength $deck] == 1} {
+            lappend spans [span [lindex $deck 0] $log]
+        }
+    }
+    return $spans
+}
+
+proc union_length {spans} {
+    set total 0
+    set reach -1
+    foreach interval [lsort -integer -index 0 $spans] {
+        lassign $interval start stop
+        if {$start > $reach} {
+            incr total [expr {$stop - $start}]
+            set reach $stop
+        } elseif {$stop > $reach} {
+            incr total [expr {$stop - $reach}]
+            set reach $stop
+        }
+    }
+    return $total
+}
+
+proc seconds_of {spans} {
+    set total 0
+    foreach interval $spans {
+        incr total [expr {[lindex $interval 1] - [lindex $interval 0]}]
+    }
+    return $total
+}
+
+# seconds by bench of one sign-off run folder, faults under their own names
+proc split_run {folder prefix} {
+    global seconds
+    foreach command [glob -nocomplain -directory $folder -type f spec/*/*/*.log.cmd] {
+        set log [string range $command 0 end-4]
+        if {![file exists $log]} {
+            puts stderr "cpu_split: $log is missing"
+            exit 1
+        }
+        set bench $prefix[lindex [file split $command] end-2]
+        set point [file dirname $command]
+        set own [expr {[file mtime $log] - [file mtime $command]}]
+        if {[file tail $command] eq "command.log.cmd"} {
+            set inner [inner_spans $point]
+            set own [expr {[seconds_of $inner] + max(0, $own - [union_length $inner])}]
+        }
+        dict incr seconds $bench $own
+    }
+    foreach fault [glob -nocomplain -directory $folder -type d faults/*/run] {
+        split_run $fault "fault [lindex [file split $fault] end-1]: "
+    }
+}
+
+set seconds [dict create]
+foreach folder $argv {
+    if {![file isdirectory [file join $folder spec]]} {
+        puts stderr "cpu_split: $folder holds no spec folder"
+        exit 1
+    }
+    split_run $folder ""
+}
+set total 0
+foreach bench [lsort [dict keys $seconds]] {
+    set value [dict get $seconds $bench]
+    incr total $value
+    puts [format "%-45s %7.1f min" $bench [expr {$value / 60.0}]]
+}
+puts [format "%-45s %7.1f min" "all simulations" [expr {$total / 60.0}]]
