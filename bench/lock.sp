@@ -52,11 +52,14 @@ save v(clk) v(ref) v(refa) v(vdd) vdd#branch
 stop when time > 1.5u
 tran 0.1n 40u 0 1n
 
-* free period over the last four cycles before the pause
+* free period over the last four cycles before the pause, found from a rough one
 let half = v(vdd)[length(v(vdd)) - 1]/2
 let supply = 2*half
-meas tran first_edge when v(clk)=$&half rise=1 td=0.8u > /dev/null
-meas tran last_edge when v(clk)=$&half rise=5 td=0.8u > /dev/null
+meas tran rough_first when v(clk)=$&half rise=1 td=0.8u > /dev/null
+meas tran rough_second when v(clk)=$&half rise=2 td=0.8u > /dev/null
+meas tran last_edge when v(clk)=$&half rise=LAST > /dev/null
+let back = last_edge - 4.5*(rough_second - rough_first)
+meas tran first_edge when v(clk)=$&half rise=1 td=$&back > /dev/null
 let free_period = (last_edge - first_edge)/4
 let free_hz = 1/free_period
 let ref_period = 1/(harmonic*free_hz*(1 + detune/100))

@@ -7,25 +7,39 @@ Description
 The ILRO is the internal clock of a SKY130 microcontroller. It runs free at
 8 MHz, untrimmed, and locks to a reference clock at its fundamental, or at
 three or five times its frequency as a divider. A cascoded charge pump
-charges and discharges a MIM capacitor (about 1 pF on vc with its loads)
-with 10 uA between one third and two thirds of the supply. Two
-rail-to-rail-input comparators compare vc with the taps of a res_high_po
-ladder and set or reset an SR latch, whose output steers the pump and is the
-clock. A transconductor switched by the reference adds a square current of
-plus or minus Itail to vc, with Itail = code x ICP/16 set from three pins.
-Odd-harmonic injection locking pulls the oscillator onto ref/N, and even
-harmonics give no lock. A lock detector in synthesised logic tells the
-microcontroller that clk is locked to ref/N.
+charges and discharges the timing node vc, a MIM capacitor of 0.80 pF that
+carries about 1 pF with its loads, with 10 uA between one third and two
+thirds of the supply. Two rail-to-rail-input comparators compare vc with the
+taps of a res_high_po ladder and set or reset an SR latch, whose output
+steers the pump and is the clock. A transconductor switched by the reference
+adds a square current of plus or minus Itail to vc, with Itail = code x
+ICP/16 set from three pins. Odd-harmonic injection locking pulls the
+oscillator onto ref/N, and even harmonics give no lock. A lock detector in
+synthesised logic tells the microcontroller that clk is frequency-locked to
+ref/N.
 
-Every figure below names its source and comes from one run, the clean-clone
-CI run of commit 19028cc on 2026-12-24 (``.ci/run``, that is ``make check``,
-with ``signoff run signoff/ilro.toml``), unless it says otherwise. In that
-run the charge pump, the timing capacitor and the comparators are simulated
-as extracted from their layouts (capacitance only), and the bias, ladder,
-latch and transconductor as schematics with junction areas and estimated
-wire loads. "Extracted" below means that circuit. Model figures run the
+The charge pump, the timing capacitor and the comparators are simulated as
+extracted from their layouts (capacitance only), and the bias, ladder, latch
+and transconductor as schematics with junction areas and estimated wire
+loads. "Extracted" below means that circuit. Model figures run the
 real-number model on block figures simulated the same way at the same
-corner.
+corner. The tables marked as generated come from the sign-off run of this
+tree, and every other figure names the run that made it.
+
+Features
+--------
+
+- 8 MHz free-running, untrimmed, 6 to 10 MHz over process, 1.62 V to 1.98 V
+  and -40 C to 105 C, with mismatch
+- injection locking at 1x, 3x and 5x of the output (divide by 1, 3 or 5),
+  with a lock half-range of about 3.3% of the input at 3x and code 2
+- injection strength from three pins, in steps of ICP/16, off at code 0
+- injection off by itself when the reference stops
+- locked duty cycle within 45% to 55%, period jitter about 110 ps rms
+- enable pin with leakage-only current while disabled
+- about 94 uA from the supply, locked
+- lock detector in synthesised logic for sky130_fd_sc_hd, with N from two
+  pins
 
 Pins
 ----
@@ -57,8 +71,41 @@ Pins
      - output
      - clock, rail to rail, for a kit buffer input and 50 fF
 
-The lock detector (rtl/ilro_lockdet.sv) has the ports clk, ref_clk, rst_n,
-harmonic[1:0] (0, 1 and 2 select N = 1, 3 and 5) and lock.
+The lock detector (rtl/ilro_lockdet.sv) has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - the oscillator's clock
+   * - ref_clk
+     - input
+     - the reference
+   * - rst_n
+     - input
+     - reset, asserted low asynchronously and released synchronously in
+       each domain; it must follow en, because with en low clk stops and
+       lock would hold its last value
+   * - harmonic[1:0]
+     - input
+     - 0, 1 and 2 select N = 1, 3 and 5; 3 holds lock low
+   * - lock
+     - output
+     - high after Q(N) good windows, low at the end of the first window in
+       which the count error leaves +-1
+
+Absolute maximum ratings
+------------------------
+
+The IP contains only the kit's 1.8 V devices (nfet_01v8, pfet_01v8 and their
+lvt variants, res_high_po and cap_mim_m3_1), so its absolute maximum ratings
+are the kit's for those devices. No figure of this datasheet was simulated
+outside the operating conditions below. Every pin is internal and has no
+clamp or ESD structure, so each must stay between vss and vdd.
 
 Operating conditions
 --------------------
@@ -73,7 +120,7 @@ Operating conditions
    * - Temperature
      - -40 C to 105 C
    * - Reference current
-     - 10 uA
+     - 10 uA; the frequency is close to proportional to it
    * - Reference clock
      - N x f x (1 + d) with N = 1, 3 or 5, rail to rail
    * - Injection code
@@ -81,197 +128,44 @@ Operating conditions
    * - Load on clk
      - one kit buffer input and 50 fF
 
-The corners are tt at 27 C and 1.80 V, ss at -40 C and 1.62 V, and ff at
-105 C and 1.98 V, each with typical resistors and capacitors. The slow and
-fast crossings are ss at -40 C and 1.98 V and ff at 105 C and 1.62 V. Every
+The corners are tt at 27 C and 1.80 V with typical resistors and
+capacitors, ss at -40 C and 1.62 V with resistors and capacitors high, and
+ff at 105 C and 1.98 V with resistors and capacitors low. The slow and fast
+crossings are ss at -40 C and 1.98 V and ff at 105 C and 1.62 V. Every
 figure is untrimmed.
 
 Electrical characteristics
 --------------------------
 
-Limits are the specification's. Typical is tt; minimum and maximum are over
-tt, ss and ff, with every mismatch sample where the row has them.
+Limits are the specification's, and the project's own rows follow them.
+Typical is tt; minimum and maximum are over tt, ss and ff, with every
+mismatch sample where the row has them. A row with a statistic gives the
+statistic in place of the minimum.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 9 9 9 12 11
+.. generated by doc/results.tcl: characteristics
+.. end of generated characteristics
 
-   * - Parameter
-     - Condition
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - Source
-   * - Free-running frequency
-     - en high, code 0
-     - 7.55 MHz
-     - 7.81 MHz
-     - 7.97 MHz
-     - 6 to 10 MHz
-     - extracted
-   * - Free-running frequency, slow crossing
-     - ss, -40 C, 1.98 V, 16 samples, mean - 3 sigma
-     - 6.34 MHz
-     -
-     -
-     - at least 6 MHz
-     - extracted
-   * - Free-running frequency, fast crossing
-     - ff, 105 C, 1.62 V, 16 samples, mean + 3 sigma
-     -
-     -
-     - 9.71 MHz
-     - at most 10 MHz
-     - extracted
-   * - Frequency spread, sigma over mean
-     - tt, 16 samples
-     -
-     - 0.0140
-     -
-     - at most 0.015
-     - extracted
-   * - Phase error, locked at 1x
-     - detuned +-8%, code 2
-     - 0.005%
-     - 0.009% to 0.013%
-     - 0.029%
-     - at most 5%
-     - extracted
-   * - Phase error, locked at 3x
-     - detuned +-2.5%, code 2
-     - 0.003%
-     - 0.003% to 0.016%
-     - 0.027%
-     - at most 5%
-     - extracted
-   * - Phase error, locked at 5x (stretch)
-     - detuned +-1.5%, code 2
-     - 0.00001%
-     - 0.015% to 0.018%
-     - 0.018%
-     - at most 5%
-     - extracted
-   * - Lock time at 3x
-     - detuned +-1.5%, from the injection enable
-     - 1 cycle
-     - 1 to 3 cycles
-     - 7 cycles
-     - at most 50 cycles
-     - extracted
-   * - Locked duty cycle
-     - 3x, 1%, 8 mismatch samples a corner
-     - 49.65%
-     - 49.87% to 50.78%
-     - 50.92%
-     - 45% to 55%
-     - extracted
-   * - Period jitter, rms
-     - free running, estimate from .noise
-     - 106.7 ps
-     - 106.7 ps
-     - 115.1 ps
-     - at most 200 ps
-     - extracted
-   * - Supply current
-     - tt, locked at 3x, code 2, bench reference excluded
-     -
-     - 94.1 uA
-     -
-     - at most 160 uA
-     - extracted
-   * - Supply current, disabled
-     - en low, from a transient
-     - 0.028 uA (ss)
-     - 0.084 uA
-     - 1.32 uA (ff)
-     - at most 5 uA
-     - extracted
-   * - Start-up from the supply ramp
-     - en high, to the first period within 10%
-     - 585 ns (ff)
-     - 605 ns
-     - 682 ns (ss)
-     - at most 1000 ns
-     - extracted
-   * - Start-up from en
-     - supply up, en low 1.1 us before
-     - 554 ns (ff)
-     - 704 ns
-     - 704 ns (tt)
-     - at most 1000 ns
-     - extracted
-   * - Frequency, ref stopped high or low
-     - code 2 and 7, ref stops after 1 us
-     - 7.55 MHz
-     - 7.81 MHz
-     - 7.97 MHz
-     - 6 to 10 MHz
-     - extracted
-   * - Duty cycle, ref stopped high or low
-     - code 2 and 7
-     - 49.98%
-     - 50.20%
-     - 50.33%
-     - 45% to 55%
-     - extracted
-   * - Lock half-range at 3x
-     - code 2, either side
-     - 3.28% (ss)
-     - 3.32%
-     - 3.43% (ff)
-     - at least 2.5%
-     - model
-   * - Model against transistors, 3x half-range
-     - error that the bracket proves
-     -
-     - 10%
-     - 20% (ff)
-     - at most 20%
-     - model and extracted
-   * - Lock detector, lock rises
-     - 3x, 1%, cycles after the enable, d_cosim
-     - 114
-     - 114
-     - 114
-     - at most 150
-     - extracted and RTL
-   * - Lock detector, falls after rising
-     - same run
-     - 0
-     - 0
-     - 0
-     - 0
-     - extracted and RTL
-   * - Lock detector, worst setup slack
-     - sky130hd slow and fast Liberty, 5% derate
-     - 15.05 ns
-     -
-     -
-     - at least 0
-     - stock OpenROAD flow
-   * - Lock detector, worst hold slack
-     - same
-     - 0.088 ns
-     -
-     -
-     - at least 0
-     - stock OpenROAD flow
-   * - Lock detector, route violations
-     - stock flow
-     -
-     - 0
-     -
-     - 0
-     - stock OpenROAD flow
+The published oscillator's free-running frequency of 5.42 MHz agrees with
+the published one by construction, because the case takes its loop delay of
+4.125 ns from the published period of 0.1845 us. The case is tested by its
+locks at 5.4, 16.2 and 27 MHz with 3 uA of sinusoidal injection, by no lock
+at twice its frequency, and by equal half-ranges in hertz at 1x, 3x and 5x.
 
-The lock detector's self-checking bench around the model reports 0
-failures, and one listed miss (below). After reset, Icarus shows no unknown
-on its output. The published oscillator in the model runs free at
-5.420 MHz and locks at 16.2 MHz and 27 MHz with 3 uA of sinusoidal injection
-(phase errors 1.1e-6%), does not lock at twice its frequency plus 1% (phase
-error 19.2%), and its half-ranges at 1x, 3x and 5x (419.1 kHz, 419.5 kHz and
-445.6 kHz) spread by 6.2%.
+Supply current and start-up at each corner
+------------------------------------------
+
+.. generated by doc/results.tcl: corners
+.. end of generated corners
+
+Start-up runs from the end of a 100 ns supply ramp with en high, or from en
+rising through its 10 kohm after 1.1 us low with the supply up, to the end of
+the first output period within 10% of the settled period (extracted). While
+en is low clk is held low, every bias is off and vc is held at vss, so the IP
+draws only leakage, which is largest at ff and 105 C. After en rises the
+first periods are long while the bias starts, and clk settles within the
+start-up time above.
+
+@@INTEGRATOR
 
 Lock range
 ----------
@@ -294,38 +188,15 @@ at the input, equal at every odd harmonic, which is alpha/N of the input
 frequency. At code 2 (alpha = 1/8) that is 12.5%, 4.17% and 2.5% at 1x, 3x
 and 5x for an ideal square with no loop delay.
 
-The model's half-ranges at code 2, from the same run, are below in percent
-of the input frequency (the smaller side) and in hertz at the input. The
-transistors' 3x brackets are from the agreement bench's lock runs: each side
-locked at the lower figure and did not lock at the upper one.
+The model's half-ranges at code 2 at each corner are below in percent of the
+input frequency (the smaller side), with the transistors' 3x brackets from
+the agreement bench's 72-cycle lock runs: each side locked at the lower
+figure and did not lock at the upper one. Each run's detuning is uncertain
+by the spread of the four free periods that set its reference, and the
+proven error widens each bracket by that spread.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - 1x, model
-     - 3x, model
-     - 5x, model
-     - 3x, transistors, high side
-     - 3x, transistors, low side
-   * - tt
-     - 11.55% (0.92 MHz)
-     - 3.32% (0.79 MHz)
-     - 1.68% (0.67 MHz)
-     - 3.35% to 3.68%
-     - 3.46% to 3.81%
-   * - ss
-     - 11.59% (0.89 MHz)
-     - 3.28% (0.75 MHz)
-     - 1.64% (0.63 MHz)
-     - 3.32% to 3.65%
-     - 3.37% to 3.70%
-   * - ff
-     - 11.45% (0.94 MHz)
-     - 3.43% (0.84 MHz)
-     - 1.76% (0.72 MHz)
-     - 3.12% to 3.46%
-     - 3.86% to 4.35%
+.. generated by doc/results.tcl: lock ranges
+.. end of generated lock ranges
 
 The half-ranges fall below alpha/Tnat, and more so at the higher harmonics,
 because about 5 ns of the loop follows each threshold crossing. Of it, about
@@ -338,40 +209,54 @@ same amplitude into vc in place of the transconductor, the transistors
 locked at 3.42% and not at 3.73% as well, so the loss lies in the loop and
 not in the transconductor.
 
-Start-up and disable
---------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Start-up from the supply ramp
-     - Start-up from en
-     - Supply current, en low
-   * - tt, 27 C, 1.80 V
-     - 605 ns
-     - 704 ns
-     - 0.084 uA
-   * - ss, -40 C, 1.62 V
-     - 682 ns
-     - 608 ns
-     - 0.028 uA
-   * - ff, 105 C, 1.98 V
-     - 585 ns
-     - 554 ns
-     - 1.32 uA
-
-Start-up runs from the end of a 100 ns supply ramp with en high, or from en
-rising through its 10 kohm after 1.1 us low with the supply up, to the end of
-the first output period within 10% of the settled period (extracted). With
-en low every bias is off, the latch is reset and vc is held at vss, so the IP
-draws only leakage, which is largest at ff and 105 C.
+Stability
+---------
 
 No block of the ILRO contains a feedback amplifier: the comparators run open
 loop and the bias mirror has no amplifier in its loop. No stability row
 therefore applies. The bias mirror has a zero-current state, and its start-up
 device brings it up from a supply ramp with en high (row ``startup``) and
 from en rising with the supply up (row ``startup_en``).
+
+Lock detector
+-------------
+
+The detector reports a frequency lock: no slip of 1% a cycle. That is
+coarser than the rows' criterion of a phase within 5% of a period, so lock is
+a status for the microcontroller and not a proof of the rows. Every 8 clk
+cycles the detector adds the ref edges counted less 8N to an error that it
+keeps over the whole qualification. lock rises after Q(N) windows with the
+error within +-1, and falls at the end of the first window in which it
+leaves +-1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - Q(N), windows
+     - Lock rises after
+     - Longest high stretch under a 0.5% slip
+   * - 1
+     - 38
+     - 304 cycles
+     - 296 cycles
+   * - 3
+     - 13
+     - 104 cycles
+     - 96 cycles
+   * - 5
+     - 8
+     - 64 cycles
+     - 56 cycles
+
+Beside the transistors at 3x and 1% detuning (lock_detect, d_cosim), lock
+rises at the cycle that the characteristics give and never falls. A slip of
+one ref cycle at 3x or 5x moves the error by one count, which the one-count
+uncertainty of each read hides: just outside the 3x range with sinusoidal
+injection, or with reference jitter at the square's edge, lock stays high
+between such slips. rst_n must follow en. The logic is timed in the stock
+OpenROAD flow with clk at 92.5 ns (a 10 MHz part locked at 1x and 8% fast)
+and ref at 18.5 ns, with the Gray bus into the clk domain bounded to 4 ns.
 
 Curves
 ------

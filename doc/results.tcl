@@ -73,7 +73,7 @@ proc spec_rows {paths} {
             if {$current eq ""} {
                 continue
             }
-            if {[regexp {^\s*(name|about|unit|figure|statistic)\s*=\s*"([^"]*)"} $line -> key value]} {
+            if {[regexp {^\s*(name|about|unit|figure|statistic|cell)\s*=\s*"([^"]*)"} $line -> key value]} {
                 dict set current $key $value
             } elseif {[regexp {^\s*stretch\s*=\s*true} $line]} {
                 dict set current stretch 1
@@ -260,6 +260,107 @@ proc rst_table {runs_loaded} {
     return $lines
 }
 
+# what one run of a bench printed, from its post or command log
+proc point_figures {run bench point} {
+    set folder [file join [dict get $run folder] spec $bench $point]
+    foreach name {post.log command.log} {
+        set path [file join $folder $name]
+        if {[file exists $path]} {
+            return [ilro::blocks::figures [read_file $path]]
+        }
+    }
+    fail "$folder holds no post.log or command.log"
+}
+
+proc figure_of {figures name where} {
+    if {![dict exists $figures $name]} {
+        fail "$where printed no $name"
+    }
+    return [dict get $figures $name]
+}
+
+set corners {tt_027C_1v80 {tt, 27 C, 1.80 V} ss_n40C_1v62 {ss, -40 C, 1.62 V} ff_105C_1v98 {ff, 105 C, 1.98 V}}
+
+# supply current and start-up at each corner
+proc corner_lines {run} {
+    global corners
+    set lines [list ".. list-table::" "   :header-rows: 1" "" "   * - Corner" "     - Free running" \
+        "     - Locked at 3x, 1%" "     - en low" "     - Start-up from the supply ramp" "     - Start-up from en"]
+    foreach {corner label} $corners {
+        set free [point_figures $run freerun $corner]
+        set enable [point_figures $run freerun ${corner}_en_rise_1.2e-06]
+        set locked [point_figures $run lock ${corner}_detune_pct_1.0_harmonic_3.0]
+        lappend lines "   * - $label" \
+            "     - [sig3 [figure_of $free idd_ua freerun]] uA" \
+            "     - [sig3 [figure_of $locked idd_ua lock]] uA" \
+            "     - [sig3 [figure_of $enable idd_en_low_ua freerun]] uA" \
+            "     - [sig3 [figure_of $free start_ns freerun]] ns" \
+            "     - [sig3 [figure_of $enable en_start_ns freerun]] ns"
+    }
+    return $lines
+}
+
+# the model's half-ranges and the transistors' 3x brackets at each corner
+proc range_lines {run} {
+    global corners
+    set lines [list ".. list-table::" "   :header-rows: 1" "" "   * - Corner" "     - 1x, model" \
+        "     - 3x, model" "     - 5x, model" "     - 3x, transistors, high side" \
+        "     - 3x, transistors, low side" "     - Error proven"]
+    foreach {corner label} $corners {
+        set model [point_figures $run model $corner]
+        set agreement [point_figures $run agreement $corner]
+        set row [list "   * - $label"]
+        foreach harmonic {1 3 5} {
+            lappend row "     - [sig3 [figure_of $model half_range_h${harmonic}_pct model]]%"
+        }
+        foreach side {high low} {
+            set from [figure_of $agreement bracket_${side}_from_pct agreement]
+            set to [figure_of $agreement bracket_${side}_to_pct agreement]
+            set spread [figure_of $agreement free_spread_${side}_pct agreement]
+            lappend row "     - [sig3 $from]% to [sig3 $to]% (free spread [sig3 $spread]%)"
+        }
+        lappend row "     - [sig3 [figure_of $agreement error_pct agreement]]%"
+        lappend lines {*}$row
+    }
+    return $lines
+}
+
+# drawn cells, their area and wiring from the analog configuration
+proc cells_lines {run markdown} {
+    set figures [dict get $run report figures]
+    set cells {}
+    dict for {name value} $figures {
+        if {[regexp {^(\w+)\.area_um2$} $name -> cell]} {
+            lappend cells $cell
+        }
+    }
+    if {[llength $cells] == 0} {
+        fail "no cell areas in [dict get $run folder]/report.json"
+    }
+    set lines {}
+    if {$markdown} {
+        lappend lines "| Cell | Area | Extracted wiring | Row on its own bench |" "|---|---|---|---|"
+    } else {
+        lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Cell" "     - Area" "     - Extracted wiring" "     - Row on its own bench"
+    }
+    foreach cell [lsort $cells] {
+        set rows {}
+        foreach row [dict get $run rows] {
+            if {[dict exists $row cell] && [dict get $row cell] eq $cell} {
+                lappend rows "[dict get $row name]: [dict get $row about]"
+            }
+        }
+        set area "[sig3 [dict get $figures $cell.area_um2]] um2"
+        set wiring [expr {[dict exists $figures $cell.wiring_fF] ? "[sig3 [dict get $figures $cell.wiring_fF]] fF" : ""}]
+        if {$markdown} {
+            lappend lines "| $cell | $area | $wiring | [join $rows {; }] |"
+        } else {
+            lappend lines "   * - $cell" "     - $area" "     - $wiring" "     - [join $rows {; }]"
+        }
+    }
+    return $lines
+}
+
 # the marked block of a file, replaced
 proc replace_block {text begin end lines} {
     set first [string first $begin $text]
@@ -281,13 +382,33 @@ set note "Generated by \`$generator\` from the sign-off run of this tree (\`buil
 set readme_lines [list "" $note "" {*}[readme_table $loaded] ""]
 set rst_lines [list "" [string map {` ``} $note] "" {*}[rst_table $loaded] ""]
 
+set cells_note "Generated by \`$generator\` from the sign-off run of \`signoff/ilro_core.toml\`."
+set readme_cells [list "" $cells_note "" {*}[cells_lines $core 1] ""]
+set rst_cells [list "" [string map {` ``} $cells_note] "" {*}[cells_lines $core 0] ""]
+
+set run_note [string map {` ``} "Generated by \`$generator\` from the sign-off run of \`signoff/ilro.toml\`."]
+set rst_corners [list "" $run_note "" {*}[corner_lines $ilro] ""]
+set rst_ranges [list "" $run_note "" {*}[range_lines $ilro] ""]
+
+set blocks [list \
+    doc/datasheet.rst ".. generated by $generator: corners" ".. end of generated corners" $rst_corners \
+    doc/datasheet.rst ".. generated by $generator: lock ranges" ".. end of generated lock ranges" $rst_ranges \
+    README.md "<!-- generated by $generator: results -->" "<!-- end of generated results -->" $readme_lines \
+    README.md "<!-- generated by $generator: cells -->" "<!-- end of generated cells -->" $readme_cells \
+    doc/datasheet.rst ".. generated by $generator: characteristics" ".. end of generated characteristics" $rst_lines \
+    doc/datasheet.rst ".. generated by $generator: cells" ".. end of generated cells" $rst_cells]
+set texts [dict create]
+foreach {path begin end lines} $blocks {
+    if {![dict exists $texts $path]} {
+        dict set texts $path [read_file [file join $root $path]]
+    }
+    dict set texts $path [replace_block [dict get $texts $path] $begin $end $lines]
+}
+
 set changed 0
-foreach {path begin end lines} [list \
-        README.md "<!-- generated by $generator: results -->" "<!-- end of generated results -->" $readme_lines \
-        doc/datasheet.rst ".. generated by $generator: characteristics" ".. end of generated characteristics" $rst_lines] {
+dict for {path new} $texts {
     set full [file join $root $path]
     set old [read_file $full]
-    set new [replace_block $old $begin $end $lines]
     if {$new eq $old} {
         continue
     }
