@@ -37,8 +37,7 @@ extremes: layout
 lock:
 	$(SIGNOFF) lock
 
-# every configuration is run even when one fails; the results tables of the README and the
-# datasheet must equal this run's, and pending is printed either way
+# every configuration runs even when one fails, then the results tables and pending
 check: test layout
 	@status=0; \
 	for config in $(CONFIGS); do \

@@ -3,8 +3,8 @@ if {[llength $argv] < 1} {
     exit 2
 }
 
-# Each simulation runs on one thread, so its wall time stands in for its CPU time. Runs that a
-# command bench starts beside signoff's own can share a core, so the sums are upper bounds.
+# Wall time of each one-thread run stands in for its CPU time, an upper bound where runs
+# share a core.
 
 proc span {start_file end_file} {
     return [list [file mtime $start_file] [file mtime $end_file]]

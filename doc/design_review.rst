@@ -8,8 +8,11 @@ specification added cases S1 and S2. The table keeps each failing case, its
 severity, the fix (or the reason for none) and the test or run that covers it.
 Cases R12 to R16 and D1 to D4 come from the review of the whole circuit
 on the schematic and of the changed plan, and case L1 from the lock
-detector's own bench. Where the cover is not built yet, the case stands in
-``signoff/pending``.
+detector's own bench. Cases V2 to V16 and M4 and M5 come from the review of
+the drawn core, the model, the detector and the documents, and of the
+verification budget. The cases of that review whose cover is not built yet
+(V1, V6, V7, V8, V14, M1 to M3, M6 and M7) stand in ``signoff/pending``, as
+does every case whose cover is not built.
 
 .. list-table::
    :header-rows: 1
@@ -42,8 +45,10 @@ detector's own bench. Where the cover is not built yet, the case stands in
      - Serious
      - Both input pairs of ilro_comp are lvt devices, as is every PMOS whose
        Vsg sets a headroom at 1.62 V.
-     - ``bench/blocks/comp_trip.sp`` at the three corners and both
-       crossings; trip points within 3.3 mV of the taps.
+     - Rows ``comp_trip_hi`` and ``comp_trip_lo`` of
+       ``signoff/ilro_core.toml``: trip point within 15 mV of its tap at the
+       three corners, on the drawn comparator. The crossings are run by
+       ``make blocks`` outside CI, where no row holds them.
    * - R3
      - A 6 ns comparator budget put the slow crossing (ss, -40 C, 1.98 V,
        capacitance high) at 5.8 MHz, and a fast loop could put the fast
@@ -66,9 +71,9 @@ detector's own bench. Where the cover is not built yet, the case stands in
        at the injection enable printed 1, and one at half rate fitted under
        the lock time limit.
      - Serious
-     - Only edges after the enable count. A run with fewer than 60 of them,
-       or with its last edge more than 1.5 periods before the end, prints no
-       figure. An unlocked run prints 71.
+     - Only edges after the enable count. A run with fewer than the cycles
+       it asked for less two, or with its last edge more than 1.5 periods
+       before the end, prints no figure. An unlocked run prints 71.
      - Tcl tests ``lock-bench-4`` (flat clk), ``lock-bench-5`` (stops at the
        enable), ``lock-bench-6`` (half rate), ``lock-bench-3`` and
        ``lock-cycles-2`` (unlocked).
@@ -85,7 +90,9 @@ detector's own bench. Where the cover is not built yet, the case stands in
        its small mirrors put the locked duty outside 45% to 55% under
        mismatch (Design failures, Transconductor offset).
      - ``bench/blocks/inj.sp``: charge per input half period at 1x, 3x and
-       5x at the three corners (93.1% at 5x at ss).
+       5x, which the model bench prints at every corner in CI
+       (``q_half_h5_pct``); no row holds the 85%, and the model's 3x row
+       (``lock_third_model``) carries its effect.
    * - R7
      - The rows cause about 87 whole-circuit runs, with a sequential search,
        more than the CPU time planned for CI.
@@ -93,10 +100,8 @@ detector's own bench. Where the cover is not built yet, the case stands in
      - The agreement search brackets the model's figure with at most six runs
        a corner; the free passes are 1.5 us and 1 us long; faults aim at
        short rows.
-     - The wall time and CPU time of the whole CI run, recorded in the README:
-       52 min and 328 CPU minutes on 8 cores for commit 19028cc, over the aim,
-       because a lock run on the extracted core takes about 2.6 CPU minutes
-       (pending as ``ci_time``).
+     - The wall time and CPU time of the whole CI run, recorded in the
+       README; see V2.
    * - R8
      - Without a loop delay the published oscillator runs at 5.95 MHz, not
        5.42 MHz, and both published lock cases fail.
@@ -119,11 +124,13 @@ detector's own bench. Where the cover is not built yet, the case stands in
      - A failed first-pass measure, or a sample that changed between passes,
        puts a detuned run at the wrong frequency.
      - Moderate
-     - The first pass measures after the ladder has settled; the post
-       measures the free period of the second pass again and fails the run
-       if it differs from the first by more than 0.2%.
-     - That comparison in every lock run, mismatch samples included; Tcl
-       test ``lock-bench-7``.
+     - The lock deck now runs one transient, so the reference is set from
+       the same run that it drives, mismatch sample included. The free
+       period is measured over the last four cycles before the pause, found
+       from a rough period, so a part below 7 MHz is measured too.
+     - Every lock run prints the spread of those four periods
+       (``free_spread_pct``), which the agreement bench carries; Tcl tests
+       ``lock-bench-7`` to ``lock-bench-9``.
    * - R11
      - A reference stuck at code 2 injects a DC of 1.25 uA (duty 43.75% or
        56.25%); at code 7 the slow corner runs at 5.5 MHz.
@@ -165,12 +172,12 @@ detector's own bench. Where the cover is not built yet, the case stands in
        and pfet_01v8_lvt w=1.5 l=8 (source sigma 0.79%, sink 0.47%,
        extracted). The comparator pairs grew to 1.6x and 4.3x their area,
        which left trip sigmas of 5.7 and 11.6 mV. A two-stage comparator
-       with res_high_po first-stage loads reaches 6.0 and 5.0 mV and a
-       frequency sigma of 1.31% on the schematic but is not drawn yet, so
-       the sigma-over-mean row stays open.
+       with res_high_po first-stage loads reaches 6.0 and 5.0 mV on the
+       schematic but was not drawn. On the drawn core the timing capacitor
+       was resized to centre the crossings, and the sigma-over-mean row is
+       met (V1 asks for more margin).
      - ``free_running_slow_crossing`` and ``free_running_fast_crossing`` at
-       16 samples and 3 sigma, and ``free_running_spread`` at tt (pending
-       after three recorded attempts).
+       16 samples and 3 sigma, and ``free_running_spread`` at tt.
    * - D1
      - Twenty samples from a population with 2.8% of parts above 10 MHz all
        pass with a probability of about 0.57, so every sample inside the
@@ -260,3 +267,130 @@ detector's own bench. Where the cover is not built yet, the case stands in
        every 32 cycles and lock never rises.
      - Case ``edge_3x_outside_sine`` of the detector's bench, kept as a
        listed miss; ``edge_3x_outside`` (square) passes.
+   * - V2
+     - CI took 318 CPU minutes on 8 cores (clean clone of 655cc96), and a
+       2-core machine gives 240 within CI's 120 minutes. The lock bench
+       alone took 146, because each run simulated the start-up twice and
+       72 cycles, though 45 of its 51 runs judge only the locked state.
+     - Serious
+     - The lock deck runs one transient and 45 cycles where a row reads only
+       the locked state; lock_detect runs at the default tolerance, where
+       its figures did not move; the jitter bench searches its trip points;
+       freerun runs at code 0 skip the reference burst; the agreement bench
+       stops a side once its ends hold; the model's block decks are cut.
+       Each change was measured on one run before and after.
+     - The CPU time of the clean-clone run and its split by bench
+       (``.ci/run`` and ``doc/cpu_split.tcl``), recorded in the README:
+       @@V2
+   * - V3
+     - The lock criterion read only the last 20 of 72 cycles, so a run with
+       slips at cycles 21 and 52 and slow drift between them read as
+       locked.
+     - Serious
+     - phase_error_pct is the peak-to-peak phase over every cycle from the
+       25th after the enable to the end, in the lock bench and in the
+       model's searches.
+     - Tcl tests ``phase-slip-30-1`` (one slip at cycle 30 of 45) and
+       ``phase-slip-21-1`` (a slip at cycle 21 with the drift of a 31-cycle
+       slip period, 6.55%), both failing the criterion.
+   * - V4
+     - The model's compiled images were cached under a key of the parameter
+       values, so an edit of the model source went unseen, and the benches
+       left folders in /tmp keyed by process id.
+     - Serious
+     - The model compiles afresh in each run's own folder, which it
+       requires; nothing outlives the run.
+     - Tcl tests ``model-fresh-source-1`` (an edited copy of the source
+       changes the period in the same folder), ``model-folder-1`` and
+       ``model-folder-2``.
+   * - V5
+     - The detector's bench was zero-delay and noiseless with locked edges
+       2.5 to 3 ns from a ref edge, so an exact-count detector passed it, and
+       no slip case ran at 5x or below 1% a cycle.
+     - Serious
+     - 300 ps rms of seeded jitter on every ref edge, a sweep of the ref to
+       clk offset through the sampling edge at 1x, 3x and 5x, slips at 5x
+       and 1%, and at 0.5% at each ratio checked against the 3/(N delta)
+       rule.
+     - Cases ``offset_sweep_1x``, ``offset_sweep_3x``, ``offset_sweep_5x``
+       and ``slip_*`` of the detector's bench, and Tcl tests
+       ``lockdet-4.1`` and ``lockdet-4.2``, in which the deliberate test bug
+       ``lockdet_exact_count`` must fail the sweeps.
+   * - V9
+     - The documents disagreed with each other and with the runs: corners
+       said to have typical passives, a spread row pending in one place and
+       met in another, nine figures that differed, a 0.77 pF MIM called
+       1 pF, and crossings called extracted from a configuration without
+       layout keys.
+     - Moderate
+     - One generator (``doc/results.tcl``) writes the results tables of the
+       README and the datasheet from the run's report.json and values.csv;
+       the documents were corrected.
+     - ``make check``, which fails when the generated tables differ from
+       the run.
+   * - V10
+     - R2's cover claimed trip points within 3.3 mV at both crossings, which
+       no row holds, and the pump's flatness at ff with res and cap high
+       was 4.17% against 2%, neither mended nor listed.
+     - Moderate
+     - R2, R3 and R6 now name the rows that hold them. The flatness is
+       listed with its figure.
+     - This table; ``pump_flatness_rchigh`` in ``signoff/pending``.
+   * - V11
+     - The published case's free-frequency check is self-consistent by
+       construction, and its lock inputs sit deep inside their ranges.
+     - Moderate
+     - The bench and the datasheet say so, and the published lock at the
+       fundamental (5.4 MHz, 3 uA) is a row.
+     - Row ``model_published_5m4``.
+   * - V12
+     - The agreement bench's halving run could not improve a bracket whose
+       ends held, and the proof ignored the uncertainty of the free
+       frequency.
+     - Moderate
+     - A side whose ends hold is done; a run left halves only a side whose
+       end moved. Each bracket is widened by the largest spread of the free
+       periods that set its runs' references.
+     - The agreement bench's printout (brackets, free spread, proven
+       error) at every corner, in the datasheet's lock range table.
+   * - V13
+     - The Gray bus crossing had no bound beside the asynchronous clock
+       groups, and clk was constrained at 100 ns while the fastest part
+       locked at 1x and +8% runs at about 95 ns.
+     - Moderate
+     - A 4 ns max delay on the bus with no hold check, a false path for the
+       reset release into the ref domain, clk at 92.5 ns and ref at
+       18.5 ns.
+     - The flow bench's ``gray_skew_ns`` and its check that only the bus
+       crosses between the clocks; rows ``logic_setup_slack`` and
+       ``logic_hold_slack``.
+   * - V15
+     - Lock and duty never ran at the supply crossings or at ss hot and ff
+       cold.
+     - Moderate
+     - freerun and lock at the fundamental, +-8%, run once outside CI at
+       ss, 105 C, 1.98 V and ff, -40 C, 1.62 V.
+     - ``make extremes``, recorded in the README. The first run found that
+       the lock deck could not measure a part below 7 MHz (6.53 MHz at ss,
+       105 C, 1.98 V), which was mended.
+   * - V16
+     - The README's commands sat at its end, and ``make sim`` failed on a
+       fresh clone because nothing built the layout first.
+     - Moderate
+     - The commands are near the top of the README, and ``make sim`` and
+       ``make blocks`` build the layout first.
+     - ``make sim`` in a fresh clone.
+   * - M4
+     - The plan's runs added to about twice the 150 CPU minutes planned.
+     - Serious
+     - As V2; the lock runs' tolerance was measured at the default and kept
+       at 1e-4, because the default moved the phase error by 1.6% of a
+       period.
+     - As V2.
+   * - M5
+     - A run of 45 cycles would print nothing, because a run needed 60
+       cycles after the enable, and the two-pass check had no second pass.
+     - Serious
+     - A run needs the cycles that it asked for, less two; the two-pass
+       check went with the second pass.
+     - Tcl tests ``lock-bench-7``, ``lock-bench-8`` and ``running-2``.
