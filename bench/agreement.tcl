@@ -22,7 +22,7 @@ set sign(high) 1.0
 set sign(low) -1.0
 set runs_left 6
 
-# each run's detuning (percent, positive on either side), verdict and free spread go into seen(side)
+# lock runs, recorded in seen(side) as detuning, verdict and spread
 proc run_batch {runs} {
     global directory header netlist root sign seen runs_left
     set folders {}
@@ -64,8 +64,8 @@ proc bracket {side} {
     return [list $d1 $d2]
 }
 
-# Error proven relative to the transistors. Each run's detuning is uncertain by the spread of
-# the free periods that set it, so the bracket widens by the largest of them.
+# proven model error
+# widen the bracket by the largest free spread, because each run's detuning is uncertain by it
 proc proven_error {side} {
     global model seen
     lassign [bracket $side] d1 d2
@@ -84,8 +84,8 @@ foreach side {high low} {
 }
 run_batch $runs
 
-# a failed end moves out to hm/1.2 or hm/0.8; a side whose ends held is done, because halving
-# its bracket cannot prove less than the 10% that the ends give
+# move a failed end out to hm/1.2 or hm/0.8
+# stop on a side whose ends held, because halving cannot beat their 10%
 set runs {}
 foreach side {high low} {
     lassign [lindex $seen($side) 0] inner inner_locked

@@ -14,7 +14,7 @@ vbench vddb 0 pwl(0 0 {tramp} {vdd})
 iref vddb iref pwl(0 0 {tramp} {iref_ua*1u})
 rref vddb iref 20meg
 
-* en tied high, or low until en_rise; code and a stopped reference from parameters
+* enable and injection code
 ven ens 0 pwl(0 0 {tramp} {vdd*en_tied} {en_step} {vdd*en_tied} {en_step+1n} {vdd})
 ren ens en 10k
 vinj0 inj0s 0 {vdd*(code-2*floor(code/2))}
@@ -23,8 +23,7 @@ vinj2 inj2s 0 {vdd*floor(code/4)}
 rinj0 inj0s inj0 1k
 rinj1 inj1s inj1 1k
 rinj2 inj2s inj2 1k
-* With the injection on, ref runs for tref after the ramp and then stops at ref_high, so the
-* idle timer times out after real edges. With code 0 and in the start-up case from en it stays quiet.
+* stop ref after tref so that the idle timer times out after real edges
 .param burst={code > 0 ? en_tied : 0}
 vclock refa 0 pulse({vdd*ref_high} {vdd*(ref_high+burst*(1-2*ref_high))} {burst > 0 ? tramp : 1} 0.2n 0.2n {0.5/fref-0.2n} {1/fref} {floor(tref*fref)})
 xrefbuf refa 0 0 vddb vddb ref sky130_fd_sc_hd__buf_1
@@ -35,8 +34,7 @@ xdut vdd 0 iref en ref inj0 inj1 inj2 clk ilro
 xclkbuf clk 0 0 vddb vddb clkload sky130_fd_sc_hd__buf_1
 cclk clk 0 50f
 
-* edge times need a tight tolerance: at the default, ref's breakpoints and the 1 ns step move
-* single periods by up to 0.8%
+* tighten reltol, because at the default ref's breakpoints and the 1 ns step move single periods by up to 0.8%
 .options reltol=1e-4
 
 .control

@@ -9,7 +9,7 @@ ilro lock to a reference at harmonic times the free-running frequency
 * the lock-time runs (3x, 1.5%) keep 72 cycles, so that a lock time past 45 still shows
 .param cycles={harmonic == 3 && abs(detune_pct) == 1.5 ? 72 : 45}
 
-* supplies, ramped together; vbench feeds the bench's own cells and reference
+* supplies, vbench for the testbench cells and reference
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vbench vddb 0 pwl(0 0 {tramp} {vdd})
 
@@ -17,7 +17,7 @@ vbench vddb 0 pwl(0 0 {tramp} {vdd})
 iref vddb iref pwl(0 0 {tramp} 10u)
 rref vddb iref 20meg
 
-* en tied high; code 2 from the enable, which the control block sets
+* en tied high, code 2 from the enable set in the control block
 ren vdd en 10k
 vinj1 inj1s 0 pulse(0 {vdd} 1 1n 1n 1 2)
 rinj1 inj1s inj1 1k
@@ -34,8 +34,7 @@ xdut vdd 0 iref en ref inj0 inj1 inj2 clk ilro
 xclkbuf clk 0 0 vddb vddb clkload sky130_fd_sc_hd__buf_1
 cclk clk 0 50f
 
-* edge times need a tight tolerance: at the default, the free frequency reads 1.2% high and the
-* locked phase scatters by 1.6% of a period
+* tighten reltol, because at the default the free frequency reads 1.2% high and the locked phase scatters by 1.6%
 .options reltol=1e-4
 
 .control
@@ -47,7 +46,7 @@ let detune = @vdetune_carrier[dc]
 let phase = @vphase_carrier[dc]
 let cycles = @vcycles_carrier[dc]
 
-* free for 1.5 us; the bias takes about 600 ns to start
+* free for 1.5 us, because the bias takes about 600 ns to start
 save v(clk) v(ref) v(refa) v(vdd) vdd#branch
 stop when time > 1.5u
 tran 0.1n 40u 0 1n

@@ -6,7 +6,7 @@ ilro lock at 3x with the lock detector beside the transistors
 .param tramp=100n
 .param fref={harmonic*ffree*(1+detune_pct/100)}
 
-* supplies, ramped together; vbench feeds the bench's own cells and reference
+* supplies, vbench for the testbench cells and reference
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vbench vddb 0 pwl(0 0 {tramp} {vdd})
 
@@ -58,8 +58,7 @@ set enable = 1.5e-6
 
 shell iverilog -g2012 -o lock_detect.vvp $ROOT/bench/lock_detect_cosim.v $ROOT/rtl/ilro_lockdet.sv
 
-* Icarus can't be started twice in one ngspice process, so the deck runs one transient: it
-* pauses before the enable to measure the free period, sets the reference and resumes
+* run one paused transient, because Icarus cannot start twice in one ngspice process
 save v(clk) v(ref) v(lock) v(refa) v(vdd) v(harmonic_node) v(detune_node)
 stop when time > 1.46u
 tran 0.1n 28u 0 1n

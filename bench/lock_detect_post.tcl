@@ -3,7 +3,7 @@ package require ilro::measure
 
 set directory $::env(SIGNOFF_DIR)
 
-# free period, injection enable, harmonic, supply
+# free-run pass
 lassign [ilro::measure::read_free_pass [file join $directory lock_detect_free.txt]] first_period enable_time harmonic vdd cycles
 
 # the detector's harmonic pins are tied for N = 3

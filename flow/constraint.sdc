@@ -4,13 +4,13 @@ current_design ilro_lockdet
 create_clock -name clk -period 92.5 [get_ports clk]
 create_clock -name ref_clk -period 18.5 [get_ports ref_clk]
 
-# clk samples the gray bus at any phase, so the bus takes a max delay well under one ref period and no hold check
+# max delay and no hold check on the gray bus, because clk samples it at any phase
 # OpenSTA spells -datapath_only as -ignore_clock_latency
 set gray_first_flops [get_pins {gray_meta*/D}]
 set_max_delay 4.0 -ignore_clock_latency -from [get_clocks ref_clk] -to $gray_first_flops
 set_false_path -hold -from [get_clocks ref_clk] -to $gray_first_flops
 
-# rst_n is released into the ref domain by its own synchroniser, and the count waits for that, so no ref edge times it
+# no ref timing on rst_n, because its own synchroniser releases it into the ref domain
 set_false_path -from [get_ports rst_n] -to [get_clocks ref_clk]
 
 # harmonic and rst_n come from, and lock goes to, logic on clk

@@ -1,5 +1,5 @@
 * ilro: top of the injection-locked relaxation oscillator
-* included by the decks, never listed as a cell; the leaves come from ip/LEAF.spice
+* included by the decks, not listed as a cell
 
 .subckt ilro vdd vss iref en ref inj0 inj1 inj2 clk
 
@@ -13,7 +13,7 @@ xlatch vdd vss en set reset q up dn clk ilro_latch
 xinj vdd vss en ref inj0 inj1 inj2 nb nc vc ilro_inj
 
 * estimated wire loads
-* vc runs from the pump across the capacitor to both comparators and the transconductor
+* vc is the longest run
 cw_vc vc vss 15f
 cw_vhi vhi vss 5f
 cw_vlo vlo vss 5f

@@ -1,6 +1,5 @@
 * ilro_bias: low-voltage cascode mirror of the 10 uA at iref
-* unit device, 0.625 uA (ICP/16): nfet_01v8 w=0.75 l=6 source, w=0.5 l=1 cascode;
-* pfet_01v8_lvt w=1.5 l=8 source, w=2 l=1 cascode. every block mirrors in whole units.
+* every block mirrors whole units of 0.625 uA (nfet w=0.75 l=6, pfet w=1.5 l=8)
 
 .subckt ilro_bias vdd vss iref en nb nc pb pc
 
@@ -10,10 +9,7 @@ xmip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 
 * reference diode, 16 units
 xmrc iref nc x1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
-* long and low in gm/id: this diode is one half of both pump mirrors. sixteen single unit
-* fingers, the form in which the drawn pump extracts and in which the transconductor copies
-* the unit, because the kit scales an nfet_01v8's corner and mismatch shift with the
-* instance's w
+* draw as 16 single-unit fingers, because the kit scales nfet_01v8 corner and mismatch shift with w
 xmrb1 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xmrb2 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xmrb3 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
@@ -30,8 +26,7 @@ xmrb13 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 
 xmrb14 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xmrb15 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xmrb16 x1 nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
-* metal link from the diode's drain to the mirror gates. a pass gate here carried no dc
-* current and made every operating point need gmin stepping.
+* metal link, because a pass gate here carries no dc and forces gmin stepping
 rlink iref nb sky130_fd_pr__res_generic_m1 w=0.14 l=1
 
 * pmos diode branch, 16 units to keep the source's mismatch down
@@ -54,7 +49,7 @@ xmpnb14 x2 nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08
 xmpnb15 x2 nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xmpnb16 x2 nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xmppc pb pc x3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16 ad=9.28 as=9.28 pd=65.28 ps=65.28
-* l=8 and 12 um2 a unit for about 0.8% sigma against the pump's source; more area slows start-up
+* l=8 for about 0.8% sigma against the pump's source, more area slows start-up
 xmppb1 x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmppb2 x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmppb3 x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -64,22 +59,19 @@ xmppb6 x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58
 xmppb7 x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmppb8 x3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* nmos cascode gate: 3 units into a long narrow diode, about 0.2 V above the source's vdsat
+* nmos cascode gate, about 0.2 V above vdsat
 xmncb x4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=8 nf=3 ad=1.31 as=1.31 pd=10.74 ps=10.74
 xmncc nc pc x4 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74
 xmncd nc nc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* pmos cascode gate: 3 units through a resistor and a unit-density diode, so every pmos source
-* sits at the resistor's drop, about 0.27 V, at every corner
+* pmos cascode gate, every pmos source sits at the resistor's drop of about 0.27 V
 xmpcb x5 nb vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=6 nf=3 ad=0.65 as=0.65 pd=6.24 ps=6.24
 xmpcc pc nc x5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=3 ad=0.44 as=0.44 pd=4.74 ps=4.74
 xrpc vdd x6 vss sky130_fd_pr__res_high_po w=0.35 l=160
 xmpcd pc pc x6 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74
 
-* start-up: the reference cascode takes its gate from the loop through pb, so with nc low no
-* current flows and iref rises to the rail. this device then lifts nc, and it stays off in
-* normal operation where iref sits about 0.3 V below nc. lvt, so that iref need not charge
-* the large mirror gates far above their operating point before nc lifts
+* start-up, lifts nc when iref rises to the rail with no current flowing
+* lvt, so nc lifts before iref overcharges the mirror gates
 xmst vdd iref nc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * off state

@@ -6,8 +6,7 @@
 xmie enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* sink, 16 units. l=6 and 4.5 um2 a unit for 0.5% sigma against the reference diode, as
-* single unit fingers like the diode's
+* sink, 16 single-unit fingers for 0.5% sigma against the reference diode
 xmnb1 ns nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xmnb2 ns nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xmnb3 ns nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
@@ -26,7 +25,7 @@ xmnb15 ns nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 
 xmnb16 ns nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xmnc nd nc ns vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
 
-* source, 16 units. l=8 and 12 um2 a unit for about 0.8% sigma against the pmos diode
+* source, 16 units for about 0.8% sigma against the pmos diode
 xmpb1 ps pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpb2 ps pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpb3 ps pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -38,10 +37,7 @@ xmpb8 ps pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 
 xmpc pd pc ps vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=16 ad=9.28 as=9.28 pd=65.28 ps=65.28
 
 * steering
-* the idle source is dumped to a rail rather than switched off, so its cascode stays in
-* saturation and the full current is there at the edge. each switch pair works as a
-* differential pair on up and dn and holds nd and pd near the level vc has when that side
-* takes over, so little charge moves into vc
+* dump the idle current to a rail to keep the cascodes saturated and nd and pd near vc
 xmnsw vc dn nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnsd vdd up nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpsw vc dn pd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

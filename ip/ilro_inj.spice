@@ -9,9 +9,8 @@ xr2p rp n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xrtn n1 vdd rb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrtp n1 vss rb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* sink: binary legs steered from vc while ref is low
-* the output switches have their own enable in series, because with injection off a bare switch
-* would still pass the charge of tail and ps to vc on every ref edge and pull the free oscillator
+* sink while ref is low
+* enable in series with the output switches, because a bare switch kicks vc at every ref edge with injection off
 xsnk vc rb sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xskon sk on tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsnd vdd rp tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -38,7 +37,7 @@ xm2s psum inj2 m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 xm2c m2 nc m2m vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
 xm2b m2m nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 nf=4 ad=0.87 as=0.87 pd=8.32 ps=8.32
 
-* source: dc mirror steered into vc while ref is high
+* source, steered into vc while ref is high
 xpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xps ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xsrc vc rb sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -60,7 +59,7 @@ xe2p e2 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 
 xe3n e3 e2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xe3p e3 e2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* idle timer: each ref edge tops up x, a quarter unit runs it down, act falls about 300 ns after the last edge.
+* idle timer of about 300 ns
 * standard-threshold pull-ups, because an lvt one leaks more than the quarter unit at 105 c
 xurp h1 rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xurq x e2 h1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -10,7 +10,7 @@ xmip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xmst top enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 xmsb bot en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
-* three equal sections of three 43 um segments, sized for 6 uA at 1.98 V with res low
+* divider, 6 uA at 1.98 V with res low
 xr1 top t1 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xr2 t1 t2 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xr3 t2 vhi vss sky130_fd_pr__res_high_po w=0.35 l=43

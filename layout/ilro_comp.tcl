@@ -45,9 +45,7 @@ set trunk_pitch 0.8
 set trunk_gap 1.0
 set device_gap 0.6
 
-# generator geometry: finger pitch beyond l, gate contact row beyond the diffusion edge, the
-# shift of the diffusion off the ring's centre when only one contact row is drawn, and the
-# margin of the bounding box around the ring's centre line
+# generator geometry
 set finger_extra [expr {2 * [dict get $sky130::ruleset gate_to_diffcont]}]
 set gate_row [dict get $sky130::ruleset gate_to_polycont]
 set contact_shift [expr {([dict get $sky130::ruleset gate_to_polycont] + [dict get $sky130::ruleset contact_size] / 2.0 \
@@ -91,8 +89,7 @@ proc port {name layer x y} {
     label $name c $layer
 }
 
-# positions inside a placed device: strip k and finger k counted from the left, diffusion
-# centre on the side of the contact row, gate contact row
+# positions inside a placed device, counted from the left
 proc strip_x {bbox l nf k} {
     set centre [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
     return [expr {$centre + ($k - $nf / 2.0) * ($l + $::finger_extra)}]
@@ -109,7 +106,7 @@ proc gate_y {bbox contacts w} {
     return [expr {[diff_y $bbox $contacts] + $sign * ($w / 2.0 + $::gate_row)}]
 }
 
-# the same positions by device name
+# positions by device name
 proc pin_x {name k} {
     lassign $::device($name) bbox w l nf
     return [strip_x $bbox $l $nf $k]
@@ -119,10 +116,8 @@ proc gate_pin_x {name} {
     return [gate_x $bbox $l $nf [expr {$nf / 2}]]
 }
 
-# rows: matched devices abut left to right and share the sides of their guard rings. the devices
-# set aside get rings of their own, because two rings of unequal height that share a side put
-# their contacts too close. a row's devices have their gate contacts on the row's gate side
-# unless set aside with the other side named.
+# rows
+# give set-aside devices their own ring, because unequal rings sharing a side put their contacts too close
 proc row {number y gates} {
     set ::row_number $number
     set ::row_y $y
@@ -153,8 +148,7 @@ proc row_top {number} {
     return [tcl::mathfunc::max {*}[lmap bbox [row_boxes $number] {lindex $bbox 3}]]
 }
 
-# a row moves sideways until its matched devices, first to last, sit on the cell's centre line,
-# so that the nets shared between rows rise straight
+# centre the matched devices so that shared nets rise straight
 proc centre {first last} {
     set dx [expr {-([lindex $::device($first) 0 0] + [lindex $::device($last) 0 2]) / 2.0}]
     set dx [expr {round($dx / 0.005) * 0.005}]
@@ -170,9 +164,8 @@ proc centre {first last} {
     }
 }
 
-# channels: channel k runs between rows k and k + 1, one track a net from the bottom up, "-"
-# leaving a track empty. pins come down from the row above and up from the row below, so the
-# nets of the row below alone go lowest and those of the row above alone highest.
+# channel k lies between rows k and k + 1, "-" for an empty track
+# row-below nets go lowest, row-above nets highest
 proc channel {number bottom nets} {
     set y [expr {$bottom + $::track_margin}]
     foreach net $nets {
@@ -199,8 +192,7 @@ proc gate_channel {name} {
     return [expr {$gates eq "top" ? $number : $number - 1}]
 }
 
-# strips alternate between the left and right nets from the left, and the gates meet on a bar.
-# a strip with no net is strapped to the gate instead
+# strips alternate the left and right nets, gates join on a bar
 proc connect {name left right gate} {
     lassign $::device($name) bbox w l nf gates
     set edge [expr {[diff_y $bbox $gates] + ($gates eq "top" ? -1 : 1) * $w / 2.0}]
@@ -217,7 +209,7 @@ proc connect {name left right gate} {
     }
 }
 
-# one metal1 bar over the gate contacts of neighbouring devices, on the gate row they share
+# gate bar across neighbouring devices
 proc bar {first last} {
     lassign $::device($first) bbox w l nf gates
     set gy [gate_y $bbox $gates $w]
@@ -225,7 +217,7 @@ proc bar {first last} {
     hwire metal1 $gy [gate_x $bbox $l $nf 0] [gate_x $bbox_last $l_last $nf_last [expr {$nf_last - 1}]] 0.23
 }
 
-# a diode: strip k taken round the diffusion's gate side to the nearest gate contact
+# diode strap from strip k to the nearest gate contact
 proc strap {name k} {
     lassign $::device($name) bbox w l nf gates
     set x [strip_x $bbox $l $nf $k]
@@ -234,7 +226,7 @@ proc strap {name k} {
     hwire metal1 $gy $x [gate_x $bbox $l $nf [expr {min($k, $nf - 1)}]] 0.23
 }
 
-# a dummy is one plate of metal1 over its gate contact and both strips, taken to the rail
+# dummy, one metal1 plate over gate and strips to the rail
 proc dummy {name rail} {
     lassign $::device($name) bbox w l nf gates
     connect $name $rail $rail ""
@@ -244,7 +236,7 @@ proc dummy {name rail} {
         [expr {[strip_x $bbox $l $nf $nf] + 0.115}] $far
 }
 
-# a ring, through the metal1 on the left side of its first device
+# ring tie on the left side of the first device
 proc ring_tie {name rail} {
     lassign $::device($name) bbox
     set x [expr {[lindex $bbox 0] + $::ring_margin}]
@@ -418,10 +410,8 @@ connect xmi2n vss out xb
 ring_tie xmie vss
 connect xmie enb vss en
 
-# risers: a net on tracks in more than one channel rises on metal3 beside its pins, vss and vdd
-# on trunks left of the rows. inm rises on the centre line and inp between the pmos pair's left
-# strip and its dummy, away from each other and off the strips of the pairs' outputs, whose
-# coupling the first stage's gain multiplies into the input capacitance.
+# risers, supply trunks on the left
+# keep inp and inm apart and off the pair outputs, because first-stage gain multiplies their coupling
 set riser_x(inp) [expr {([pin_x xmd1l 1] + [pin_x xmp1_a 0]) / 2.0}]
 set riser_x(inm) 0
 set riser_x(a) [expr {([gate_pin_x xmpx_a] + [gate_pin_x xmpa]) / 2.0}]
@@ -433,8 +423,8 @@ set left [tcl::mathfunc::min {*}[lmap name [array names device] {lindex $device(
 set riser_x(vss) [expr {$left - $trunk_gap}]
 set riser_x(vdd) [expr {$left - $trunk_gap - $trunk_pitch}]
 
-# tracks from their pins to the riser, and the riser through them. pins that come to one track
-# from both rows closer than the metal1 spacing share one metal1 pad and the first one's via
+# tracks and risers
+# pins closer than the metal1 spacing share one pad and via
 foreach key [lsort [array names pins]] {
     lassign [split $key ,] number net
     set y $track($key)

@@ -30,9 +30,7 @@ set spine_offset 1.5
 set track 0.8
 set rail_width 0.6
 
-# generator geometry: finger pitch beyond l, gate contact row beyond the diffusion edge, the
-# shift of the diffusion off the ring's centre when only one contact row is drawn, and the
-# margin of the bounding box around the ring's centre line
+# generator geometry
 set finger_extra [expr {2 * [dict get $sky130::ruleset gate_to_diffcont]}]
 set gate_row [dict get $sky130::ruleset gate_to_polycont]
 set contact_shift [expr {([dict get $sky130::ruleset gate_to_polycont] + [dict get $sky130::ruleset contact_size] / 2.0 \
@@ -88,8 +86,7 @@ proc port {name layer x y} {
     label $name c $layer
 }
 
-# positions inside a placed device: strip k and finger k counted from the left, diffusion
-# centre for contacts on both sides, the bottom or the top
+# positions inside a placed device, counted from the left
 proc strip_x {bbox l nf k} {
     global finger_extra
     set centre [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
@@ -118,9 +115,8 @@ proc centre_y {bbox} {
     return [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
 }
 
-# a mirror row: dummy, fingers, dummy in one diffusion with its gates on the bottom row.
-# the strips between the fingers alternate rail and output from a rail strip at each end, so
-# the dummies, whose gates are strapped to the outer strips, sit wholly on the rail.
+# mirror row, dummies and fingers in one diffusion
+# rail strips at both ends, so the strapped dummies sit wholly on the rail
 proc mirror_wires {bbox w l nf rail_y out_y} {
     set total [expr {$nf + 2}]
     set gy [gate_y $bbox bottom $w bottom]
@@ -143,8 +139,7 @@ proc mirror_wires {bbox w l nf rail_y out_y} {
     return $gy
 }
 
-# a cascode row: fingers with their gates on the top row and the strips brought down, the
-# outer strips to the mirror's output and the inner ones to the cascode's output
+# cascode row, outer strips to the mirror and inner ones to the output
 proc cascode_wires {bbox w l nf mid_y out_y} {
     set gy [gate_y $bbox top $w top]
     set bottom [expr {[diff_y $bbox top] - $w / 2.0}]
@@ -174,7 +169,7 @@ set sink_cascode_finger [expr {double($sink_cascode_w) / $sink_cascode_nf}]
 set sink_cascode [place xmnc sky130_fd_pr__nfet_01v8 0 [expr {$sink_out + 0.3 + $ring_margin}] \
     w $sink_cascode_finger l $sink_cascode_l nf $sink_cascode_nf guard 1 topc 1 botc 0 viagl 100]
 
-# source mirror and cascode rows, placed high and brought down once the column is known
+# source rows, placed high until the column is known
 set source_finger [expr {double($source_w) / $source_nf}]
 set source_row [place xmpb sky130_fd_pr__pfet_01v8_lvt 0 1000 \
     w $source_finger l $source_l nf [expr {$source_nf + 2}] guard 1 topc 0 botc 1 viagl 100]
@@ -291,7 +286,7 @@ vwire metal2 $x $source_out [diff_y $dump_p both] 0.26
 via via1 $x $source_out
 via via1 $x [diff_y $dump_p both]
 
-# column pins to their tracks: drains at the diffusion centre, gates on the top or bottom row
+# column pins to their tracks
 proc to_track {net x y shape} {
     via via1 $x $y $shape
     hwire metal2 $y $x $::track_x($net) 0.26

@@ -4,8 +4,7 @@ namespace import -force tcltest::test ilro::measure::*
 
 # synthetic waveforms
 
-# Corner points of a rail-to-rail clock with the given edges and a 0.2 ns
-# transition, starting low.
+# rail-to-rail clock corners, 0.2 ns edges, starting low
 proc clock_points {rises falls vdd} {
     set edges {}
     foreach time $rises {
@@ -44,8 +43,7 @@ proc value_at {points time} {
     return [lindex $previous 1]
 }
 
-# A wrdata-like table of clk, ref and a constant supply current, sampled at
-# every corner of either clock.
+# wrdata-like table, sampled at every clock corner
 proc lock_table {clk ref stop supply} {
     set times {}
     foreach point [concat $clk $ref] {
@@ -64,7 +62,7 @@ proc lock_table {clk ref stop supply} {
     return [dict create time $times v(clk) $clk_values v(ref) $ref_values i(vdd) $supply_values]
 }
 
-# Evenly spaced edges from start, with count edges.
+# evenly spaced edges
 proc series {start period count} {
     set result {}
     for {set k 0} {$k < $count} {incr k} {
@@ -73,7 +71,7 @@ proc series {start period count} {
     return $result
 }
 
-# lock bench at 3x and 1% detuning, enable at 1.1 us; kind is locked, dead, stopped, half or flat
+# lock bench at 3x and 1% detuning, enable at 1.1 us
 proc lock_case {kind {duty 0.5} {settle 12} {cycles 72}} {
     set free 125e-9
     set locked [expr {$free / 1.01}]
@@ -124,8 +122,7 @@ proc lock_of {kind {duty 0.5} {settle 12} {cycles 72}} {
     return [lock_figures $table 3 $enable $stop 1.8 125e-9 $cycles 0.525e-6]
 }
 
-# phase of an unlocked clk near the edge of the range, in output periods at 3x: Adler's
-# recurrence in ref cycles, started so that a slip falls on cycle slip_cycle
+# unlocked phase near the range edge, Adler's recurrence with a slip on slip_cycle
 proc adler_phases {count slip_cycle {pull 0.1} {detuning 0.105}} {
     set phase 0.0
     set all {}
@@ -359,8 +356,7 @@ test freerun-1 {start-up ends with the first period within 10% of the settled on
         [format %.1f [dict get $figures duty_pct]] [format %.1f [dict get $figures idd_ua]]
 } -result {8.000 665.0 50.0 50.0}
 
-# A free-running table with en low until en_rise, then clk rising at
-# rises; the supply draws idle with en low and running after.
+# free-running table with en rising at en_rise
 proc en_table {en_rise rises idle running stop} {
     set falls {}
     foreach earlier [lrange $rises 0 end-1] later [lrange $rises 1 end] {
@@ -489,8 +485,7 @@ test column-1 {a missing column fails and names the ones there} -body {
 
 # lock detector beside the transistors
 
-# clk of 125 ns from 0.5 us for cycles periods after an enable at 1.5 us,
-# with lock high over each {start stop} pair of output cycles
+# clk of 125 ns, enable at 1.5 us, lock high over each span of output cycles
 proc detect_case {lock_spans {cycles 152}} {
     set period 125e-9
     set enable 1.5e-6

@@ -1,6 +1,6 @@
 ilro_comp delay on a 10 mV/ns ramp of vc, with the latch as load
-* the ramp waits 380 ns after en for the ladder taps to settle from vdd (tau about 40 ns),
-* and overshoots by 150 mV because the comparator inputs slow it below 10 mV/ns
+* wait 380 ns for the ladder taps to settle (tau about 40 ns)
+* overshoot by 150 mV, because the comparator inputs slow the ramp
 .param tstart = 400n islope = 10u
 .param trise = {tstart + (2*vdd/3 + 0.15)*1p/islope}
 vdd vdd 0 {vdd}
@@ -10,7 +10,7 @@ rref vdd iref 20meg
 xbias vdd 0 iref en nb nc pb pc ilro_bias
 xladder vdd 0 en vhi vlo ilro_ladder
 
-* vc: 10 uA (islope) into 1 pF, up past vhi, then down past vlo
+* vc ramp, up past vhi and down past vlo
 cvc vc 0 1p
 rvc vc 0 1g
 ivc 0 vc pwl(0 0 {tstart} 0 {tstart+0.01n} {islope} {trise} {islope} {trise+0.01n} {-islope} {tstart+400n} {-islope})

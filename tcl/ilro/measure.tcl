@@ -11,7 +11,7 @@ namespace eval ilro::measure {
 
 # wrdata files
 
-# wr_singlescale and wr_vecnames: a header of names, then a row per time point
+# read a wr_singlescale, wr_vecnames file
 proc ilro::measure::read_wrdata {path} {
     if {![file exists $path]} {
         error "wrdata file $path is missing"
@@ -125,7 +125,7 @@ proc ilro::measure::duty_pct {rising falling} {
 
 # phase against the divided reference
 
-# output periods, unwrapped; clk edges outside the span of the ref edges are dropped
+# in output periods, unwrapped, dropping clk edges outside the ref span
 proc ilro::measure::ref_phase {clk_edges ref_edges harmonic} {
     if {$harmonic < 1} {
         error "harmonic must be 1 or more, not $harmonic"
@@ -272,8 +272,7 @@ proc ilro::measure::integrate_psd {frequencies densities low high} {
     return [expr {sqrt([average $frequencies $powers $low $high] * ($high - $low))}]
 }
 
-# A trip error stays on the capacitor as overshoot and lengthens two half periods, so white
-# trip noise counts 2 a^2 + 4 b^2, with b the worse threshold.
+# white trip noise counts 2 a^2 + 4 b^2 (b the worse threshold), because an overshoot lengthens two half periods
 proc ilro::measure::jitter_terms {white_lo white_hi slow_lo slow_hi slope current_psd period icp} {
     if {$slope <= 0.0 || $icp <= 0.0 || $period <= 0.0} {
         error "slope, period and pump current must be positive"
@@ -428,8 +427,7 @@ proc ilro::measure::en_start_figures {table ramp_end vdd {low_min 1e-6}} {
 
 # lock detector beside the transistors
 
-# The bridges put lock about 2 ns after its clk edge, so the edge that raised it is the last
-# one before the rise.
+# take the last clk edge before the lock rise, because the bridges delay lock by about 2 ns
 proc ilro::measure::lock_detect_figures {table enable_time end_time vdd period {cycles 150}} {
     set times [column $table time]
     set level [expr {$vdd / 2.0}]
