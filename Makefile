@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 CELLS := $(basename $(notdir $(wildcard layout/ilro_*.tcl)))
 
-.PHONY: sim test check results pending lock blocks extremes layout pictures plots
+.PHONY: sim test check results pending lock blocks extremes characterize layout pictures plots
 
 sim: layout
 	$(SIGNOFF) sim signoff/ilro.toml lock --corner $(CORNER) --at harmonic=3 --at detune_pct=1
@@ -33,6 +33,16 @@ EXTREMES := bench/blocks/extremes.toml
 extremes: layout
 	$(SIGNOFF) sim $(EXTREMES) freerun --corner ss_105C_1v98,ff_n40C_1v62 --samples 0 --out runs/extremes/freerun
 	$(SIGNOFF) sim $(EXTREMES) lock --corner ss_105C_1v98,ff_n40C_1v62 --at harmonic=1 --at detune_pct=-8,8 --samples 0 --out runs/extremes/lock
+
+# integrator's figures for the datasheet: the pins at the three corners, and the frequency's
+# sensitivity to supply, temperature and iref at tt
+CHARACTERIZE := runs/characterize
+characterize: layout
+	$(SIGNOFF) sim $(CROSSINGS) pins --corner tt_027C_1v80,ss_n40C_1v62,ff_105C_1v98 -j 2 --out $(CHARACTERIZE)/pins
+	$(SIGNOFF) sim $(CROSSINGS) freerun --corner tt_027C_1v80 --at vdd=1.62,1.8,1.98 --samples 0 -j 2 --out $(CHARACTERIZE)/supply
+	$(SIGNOFF) sim $(CROSSINGS) freerun --corner tt_027C_1v80 --at temp=-40,27,105 --samples 0 -j 2 --out $(CHARACTERIZE)/temperature
+	$(SIGNOFF) sim $(CROSSINGS) freerun --corner tt_027C_1v80 --at iref_ua=9,10,11 --samples 0 -j 2 --out $(CHARACTERIZE)/iref
+	tclsh doc/characterize.tcl $(CHARACTERIZE)/pins $(CHARACTERIZE)/supply $(CHARACTERIZE)/temperature $(CHARACTERIZE)/iref > $(CHARACTERIZE)/characterize.rst
 
 lock:
 	$(SIGNOFF) lock

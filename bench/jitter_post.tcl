@@ -42,15 +42,31 @@ if {[string match -nocase "*transient op started*" $text]} {
     error "an operating point fell back to a transient one; the trip points are not valid"
 }
 
-lassign [numbers [file join $directory jitter_transient.txt] 4] slope period delay_hi delay_lo
-lassign [numbers [file join $directory jitter_trip.txt] 7] out_hi out_lo trip_hi tap_hi trip_lo tap_lo vdd
-foreach {name out} [list comp_hi $out_hi comp_lo $out_lo] {
+# every transient measure found its event, in order
+lassign [numbers [file join $directory jitter_transient.txt] 8] \
+    ramp_low ramp_high first_edge last_edge cross_hi out_hi_time cross_lo out_lo_time
+foreach {name earlier later} [list "vc ramp" $ramp_low $ramp_high "clk edges" $first_edge $last_edge \
+        "comp_hi crossing" $cross_hi $out_hi_time "comp_lo crossing" $cross_lo $out_lo_time] {
+    if {$earlier <= 0.0 || $later <= $earlier} {
+        error [format "%s: no event found, or out of order (%g s, %g s)" $name $earlier $later]
+    }
+}
+
+lassign [numbers [file join $directory jitter_trip.txt] 8] out_hi out_lo trip_hi trip_lo vdd points done_hi done_lo
+set slope [expr {0.2 * ($vdd / 2.0) / ($ramp_high - $ramp_low)}]
+set period [expr {($last_edge - $first_edge) / 2.0}]
+set delay_hi [expr {$out_hi_time - $cross_hi}]
+set delay_lo [expr {$out_lo_time - $cross_lo}]
+foreach {name done out} [list comp_hi $done_hi $out_hi comp_lo $done_lo $out_lo] {
+    if {$done != 1} {
+        error "the trip point search of $name did not end in $points operating points"
+    }
     if {$out < 0.3 * $vdd || $out > 0.7 * $vdd} {
         error [format "%s sits at %.3f V, not at its trip point" $name $out]
     }
 }
 foreach {name delay} [list comp_hi $delay_hi comp_lo $delay_lo] {
-    if {$delay <= 0.0 || $delay > 0.25 * $period} {
+    if {$delay > 0.25 * $period} {
         error [format "%s delay of %.3g s is not a comparator delay" $name $delay]
     }
 }
@@ -89,5 +105,6 @@ puts [format "noise_slow_lo_uv = %.6g" [expr {1e6 * $slow(lo)}]]
 puts [format "comp_delay_hi_ns = %.6g" [expr {1e9 * $delay_hi}]]
 puts [format "comp_delay_lo_ns = %.6g" [expr {1e9 * $delay_lo}]]
 puts [format "slope_mv_per_ns = %.6g" [expr {1e-6 * $slope}]]
-puts [format "trip_hi_mv = %.6g" [expr {1e3 * ($trip_hi - $tap_hi)}]]
-puts [format "trip_lo_mv = %.6g" [expr {1e3 * ($trip_lo - $tap_lo)}]]
+puts [format "trip_hi_mv = %.6g" [expr {1e3 * $trip_hi}]]
+puts [format "trip_lo_mv = %.6g" [expr {1e3 * $trip_lo}]]
+puts [format "trip_search_points = %d" [expr {int($points)}]]
