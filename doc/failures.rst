@@ -355,3 +355,27 @@ flow timed the release of rst_n into the ref domain (recovery slack -1.53 ns
 at the fast corner) and hold on the bus. Both have written exceptions: the
 reset is released by its own synchroniser, and clk samples the bus at any
 phase.
+
+Jitter trip point rounded by alter
+----------------------------------
+
+The jitter bench set each comparator's input to its trip point with
+``alter`` on a substituted number, which keeps six significant digits, 10 uV
+at 1.2 V, so the operating point sat off the trip. The inputs are now a
+fixed level plus an offset source in series, and the trip is found by a
+short search of operating points (7 at tt, 10 at ss), which also took the
+bench from 373 to 47 CPU s at tt. Each of the 144 points of the old sweeps
+spent about 2.2 s in failed Newton iterations and gmin stepping through the
+bias.
+
+Pin figures at the default tolerances
+-------------------------------------
+
+The pins deck read the clk edges at 0.58 and 0.44 ns at the default
+truncation tolerance, against 0.17 and 0.11 ns with ``trtol=1``, which agrees
+with a run at reltol 1e-4 within 0.6 ps. Thresholds from 100 ns ramps were
+up to 0.23 V apart rising against falling at ss, so the ramps are 300 ns and
+the mean is taken. The injection current read low during a ramp from the
+ramp's own displacement current, so the pin is held at 0.7 vdd before it is
+read. A ``save`` of node voltages alone made ``.noise`` abort with no data
+saved, so the noise analyses follow ``save all``.
