@@ -71,7 +71,13 @@ samples (mean less or plus 3 sigma, or sigma over mean).
 
 Runs outside CI, recorded with their commit:
 
-@@EXTREMES
+- `make extremes` on commit 3c76de7 (extracted core): free-running at ss,
+  105 C, 1.98 V 6.53 MHz and at ff, -40 C, 1.62 V 9.37 MHz; lock at the
+  fundamental, +-8%, phase error 0.0057% and 0.0008% at ss hot and 0.013% and
+  0.083% at ff cold, duty 50.14% to 50.24%. ss at 105 C and 1.98 V is the
+  slowest condition found, 8.8% above the window's 6 MHz.
+- `make characterize` on commit 922784a: the datasheet's pin figures and
+  sensitivities (-40.4 %/V, -70.7 ppm/C, 0.929% per % of iref at tt).
 
 ## Pins
 
