@@ -3,11 +3,12 @@
 The ILRO is an injection-locked relaxation oscillator for SKY130: the 8 MHz
 internal clock of a microcontroller, untrimmed, that runs free and locks to a
 reference clock at its fundamental or at three times its frequency as a
-divide-by-3. A cascoded charge pump charges and discharges the timing
-node vc, a MIM capacitor of 0.80 pF that carries about 1 pF with its loads,
-with 10 uA (ICP) between one third and two thirds of the supply. Two rail-to-rail-input comparators compare vc with the taps of a
-res_high_po ladder and set or reset an SR latch, whose output steers the pump
-and is the clock. A differential-pair transconductor, switched by the
+divide-by-3. A cascoded charge pump charges and discharges the timing node
+vc, a MIM capacitor of 0.80 pF that carries about 1 pF with its loads, with
+10 uA (ICP) between one third and two thirds of the supply. Two
+rail-to-rail-input comparators compare vc with the taps of a res_high_po
+ladder and set or reset an SR latch, whose output steers the pump and is the
+clock. A differential-pair transconductor, switched by the
 reference, adds a square current of plus or minus Itail to vc, with Itail set
 from pins in steps of ICP/16. Odd-harmonic injection locking gives a lock
 half-range of Itail/(ICP Tnat) in hertz at every odd harmonic, and even
@@ -48,6 +49,7 @@ prints its wall time, its CPU time and the CPU time by bench
     make pictures  # doc/CELL.png from the GDS
     make blocks    # block benches at the three corners, both supply crossings and passives against transistors
     make extremes  # freerun and lock at the fundamental at ss, 105 C, 1.98 V and ff, -40 C, 1.62 V
+    make characterize  # the datasheet's pin figures and frequency sensitivities
     make plots     # the datasheet's curves, from a supply and temperature sweep and the last signoff run
 
 `make plots` also needs gnuplot (Debian's gnuplot-nox), which it installs
