@@ -88,3 +88,18 @@ test lag-4 {a step at the crossing that moves nothing fails} -body {
 test lag-5 {a late step that moves as much as an early one fails} -body {
     ilro::blocks::lag_from_shifts 2.0 0.3 0.3
 } -returnCodes error -match glob -result {*as much as one at it}
+
+# decks that the model runs with model_only
+
+set decks [file join [file dirname [file dirname [file normalize [info script]]]] bench blocks]
+
+test model-only-1 {each deck that the model runs with model_only reads it through a carrier source} -body {
+    lmap deck {cp comp_trip inj} {
+        set channel [open [file join $decks $deck.sp] r]
+        set text [read $channel]
+        close $channel
+        list $deck [regexp -line {^\.param .*\mmodel_only=0\M} $text] \
+            [regexp -line {^vmodel_only_carrier model_only_node 0 \{model_only\}$} $text] \
+            [regexp -line {^let model_only = @vmodel_only_carrier\[dc\]$} $text]
+    }
+} -result {{cp 1 1 1} {comp_trip 1 1 1} {inj 1 1 1}}

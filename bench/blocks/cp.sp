@@ -1,4 +1,5 @@
 ilro_cp currents, supply, drain capacitance and reversal
+.param model_only=0
 .csparam vddv={vdd}
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
@@ -17,8 +18,10 @@ xcp vddp 0 up dn en nb nc pb pc vc ilro_cp
 vvc vc 0 dc {vdd/2} ac 1 pwl(0 {2*vdd/3} 40n {2*vdd/3} 45n {vdd/3})
 
 .control
+let model_only = @vmodel_only_carrier[dc]
+
 * vc at 0.45, vdd/3, vdd/2, 2vdd/3, vdd-0.45, then the swing's ends with 30 mV of overshoot.
-* one dc sweep per state, read between its steps
+* one operating point per vc and state; the model reads vdd/3, vdd/2 and 2vdd/3 only
 let points = vector(7)
 let points[0] = 0.45
 let points[1] = vddv/3
@@ -27,43 +30,63 @@ let points[3] = 2*vddv/3
 let points[4] = vddv-0.45
 let points[5] = vddv/3-0.03
 let points[6] = 2*vddv/3+0.03
-let top = vddv-0.3
 let mid = vddv/2
-let index = floor((points-0.3)/0.005)
-let frac = (points-0.3)/0.005-index
+set indices = ( 0 1 2 3 4 5 6 )
+if model_only > 0.5
+  set indices = ( 1 2 3 )
+end
 
 * source, up high
 alter vupin dc=0
 alter vdnin dc=$&vddv
-dc vvc 0.3 $&top 0.005
-let current = 1e6*i(vvc)
-let supply = -1e6*i(vddp)
 set source = ( )
-foreach k 0 1 2 3 4 5 6
-  let y = current[index[$k]]+frac[$k]*(current[index[$k]+1]-current[index[$k]])
+foreach k $indices
+  let level = points[$k]
+  alter vvc dc=$&level
+  op
+  let y = 1e6*i(vvc)
   set source = ( $source $&y )
+  if $k = 2
+    let y = -1e6*i(vddp)
+    set idd_up = $&y
+  end
 end
-let y = supply[index[2]]
-set idd_up = $&y
-alter vvc dc=$&mid
-ac lin 1 1meg 1meg
-let cap = -1e15*imag(i(vvc))/(2*pi*1e6)
-set cap_up = $&cap
 
 * sink, dn high
 alter vupin dc=$&vddv
 alter vdnin dc=0
-dc vvc 0.3 $&top 0.005
-let current = -1e6*i(vvc)
-let supply = -1e6*i(vddp)
 set sink = ( )
-foreach k 0 1 2 3 4 5 6
-  let y = current[index[$k]]+frac[$k]*(current[index[$k]+1]-current[index[$k]])
+foreach k $indices
+  let level = points[$k]
+  alter vvc dc=$&level
+  op
+  let y = -1e6*i(vvc)
   set sink = ( $sink $&y )
+  if $k = 2
+    let y = -1e6*i(vddp)
+    set idd_dn = $&y
+  end
 end
-let y = supply[index[2]]
-set idd_dn = $&y
+
+* the model's runs stop at its six currents
+if model_only > 0.5
+  echo "source_lo_ua = $source[1]"
+  echo "source_mid_ua = $source[2]"
+  echo "source_hi_ua = $source[3]"
+  echo "sink_lo_ua = $sink[1]"
+  echo "sink_mid_ua = $sink[2]"
+  echo "sink_hi_ua = $sink[3]"
+else
+
+* drain capacitance at vdd/2, up high then dn high
 alter vvc dc=$&mid
+alter vupin dc=0
+alter vdnin dc=$&vddv
+ac lin 1 1meg 1meg
+let cap = -1e15*imag(i(vvc))/(2*pi*1e6)
+set cap_up = $&cap
+alter vupin dc=$&vddv
+alter vdnin dc=0
 ac lin 1 1meg 1meg
 let cap = -1e15*imag(i(vvc))/(2*pi*1e6)
 set cap_dn = $&cap
@@ -136,5 +159,10 @@ echo "reversal_dn_ns = $&rev_dn"
 echo "reversal_up_ns = $&rev_up"
 echo "charge_dn_fc = $&inj_dn"
 echo "charge_up_fc = $&inj_up"
+end
 .endc
+
+* parameter carrier for the control block
+vmodel_only_carrier model_only_node 0 {model_only}
+rmodel_only_carrier model_only_node 0 1meg
 .end

@@ -1,5 +1,5 @@
 ilro_inj charge per half period, offset, supply current and idle turn-off
-.param fref=8e6 code=2 vcpos=0
+.param fref=8e6 code=2 vcpos=0 model_only=0
 * vcpos -1, 0, 1 puts vc at vdd/3 - 30 mV, vdd/2, 2vdd/3 + 30 mV
 .param tper={1/fref} thalf={0.5/fref}
 .param tm0={ceil(600n*fref)*tper}
@@ -47,9 +47,16 @@ vvc vc 0 {vdd/2+vcpos*(vdd/6+0.03)}
 xinj vddi 0 en ref inj0 inj1 inj2 nb nc vc ilro_inj
 
 .control
+let model_only = @vmodel_only_carrier[dc]
 save i(vvc) i(vddi) v(xinj.act)
 let ts = 10e-12
-tran $&ts $&tend 0 50p
+
+* the model reads only the window of whole periods, which ends at tm1
+let tstop = tend
+if model_only > 0.5
+  let tstop = tm1 + 10n
+end
+tran $&ts $&tstop 0 50p
 linearize
 let t = time
 let iout = i(vvc)
@@ -84,27 +91,34 @@ end
 let charge = 100*best/itail
 let delay = bestshift*1e9
 
-* ref stopped high, stopped low, then en low
-let ioff = iout[floor((tend-10e-9)/ts)]*1e9
-let istophi = iout[floor((tm1+500e-9)/ts)]*1e9
-let istoplo = iout[floor((tlow+500e-9)/ts)]*1e9
-let ahi = act[floor(tm1/ts),floor((tm1+600e-9)/ts)]
-let idlehi = mean(ahi gt vsup/2)*600
-let alo = act[floor(tlow/ts),floor((tlow+600e-9)/ts)]
-let idlelo = mean(alo gt vsup/2)*600
-* restart counts from the first edge after tre
-let are = act[floor(tre/ts),floor((tre+300e-9)/ts)]
-let restart = mean(are lt vsup/2)*300-half*1e9/2
-
 echo "charge_pct = $&charge"
 echo "delay_ns = $&delay"
 echo "iavg_ua = $&iavg"
 echo "idd_ua = $&idd"
-echo "off_en_na = $&ioff"
-echo "stop_high_na = $&istophi"
-echo "stop_low_na = $&istoplo"
-echo "idle_high_ns = $&idlehi"
-echo "idle_low_ns = $&idlelo"
-echo "restart_ns = $&restart"
+
+* ref stopped high, stopped low, then en low
+if model_only < 0.5
+  let ioff = iout[floor((tend-10e-9)/ts)]*1e9
+  let istophi = iout[floor((tm1+500e-9)/ts)]*1e9
+  let istoplo = iout[floor((tlow+500e-9)/ts)]*1e9
+  let ahi = act[floor(tm1/ts),floor((tm1+600e-9)/ts)]
+  let idlehi = mean(ahi gt vsup/2)*600
+  let alo = act[floor(tlow/ts),floor((tlow+600e-9)/ts)]
+  let idlelo = mean(alo gt vsup/2)*600
+  * restart counts from the first edge after tre
+  let are = act[floor(tre/ts),floor((tre+300e-9)/ts)]
+  let restart = mean(are lt vsup/2)*300-half*1e9/2
+
+  echo "off_en_na = $&ioff"
+  echo "stop_high_na = $&istophi"
+  echo "stop_low_na = $&istoplo"
+  echo "idle_high_ns = $&idlehi"
+  echo "idle_low_ns = $&idlelo"
+  echo "restart_ns = $&restart"
+end
 .endc
+
+* parameter carrier for the control block
+vmodel_only_carrier model_only_node 0 {model_only}
+rmodel_only_carrier model_only_node 0 1meg
 .end

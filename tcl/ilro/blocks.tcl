@@ -118,7 +118,9 @@ proc ilro::blocks::finish_deck {folder} {
 # transistors' own free frequency. The capacitance on vc comes from the
 # slopes of vc in the whole loop and the pump's currents, so it holds every
 # load on vc. The injection's charge per half period is measured at each
-# harmonic's input frequency with code 2.
+# harmonic's input frequency with code 2. The pump, comparator and
+# transconductor benches run with model_only, which skips what the model
+# does not read.
 proc ilro::blocks::model_parameters {directory header netlist root {harmonics {1 3 5}}} {
     set start [list apply {{directory header netlist root name deck parameters} {
         set text [ilro::blocks::deck_text [file join $root $deck] $header $netlist $root $parameters]
@@ -127,8 +129,8 @@ proc ilro::blocks::model_parameters {directory header netlist root {harmonics {1
     set finish {apply {{folder} {ilro::blocks::figures [ilro::blocks::finish_deck $folder]}}}
 
     # pump, comparators and the whole loop side by side
-    set pump_run [{*}$start cp bench/blocks/cp.sp {}]
-    set trip_run [{*}$start comp_trip bench/blocks/comp_trip.sp {}]
+    set pump_run [{*}$start cp bench/blocks/cp.sp {model_only 1}]
+    set trip_run [{*}$start comp_trip bench/blocks/comp_trip.sp {model_only 1}]
     set loop_run [{*}$start loop_delay bench/blocks/loop_delay.sp {}]
     set lag_run [{*}$start comp_lag bench/blocks/comp_lag.sp {}]
 
@@ -174,7 +176,7 @@ proc ilro::blocks::model_parameters {directory header netlist root {harmonics {1
     # transconductor at each harmonic's input frequency
     set runs {}
     foreach harmonic $harmonics {
-        lappend runs [{*}$start inj_h$harmonic bench/blocks/inj.sp [dict create fref [expr {$harmonic * $f_free}] code 2]]
+        lappend runs [{*}$start inj_h$harmonic bench/blocks/inj.sp [dict create fref [expr {$harmonic * $f_free}] code 2 model_only 1]]
     }
     foreach harmonic $harmonics run $runs {
         lassign [require [{*}$finish $run] {charge_pct iavg_ua} "the inj bench"] charge iavg
