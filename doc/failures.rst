@@ -379,3 +379,23 @@ the mean is taken. The injection current read low during a ramp from the
 ramp's own displacement current, so the pin is held at 0.7 vdd before it is
 read. A ``save`` of node voltages alone made ``.noise`` abort with no data
 saved, so the noise analyses follow ``save all``.
+
+Comparator lag bench tied to its time step
+------------------------------------------
+
+The comp_lag bench's ideal charge step gained or lost charge with the time
+step, and its base times were carried as six-digit strings, so the measured
+lag was off by 0.1% to 0.2% (2.8562 ns against a converged 2.862 ns at tt).
+The steps are PWL pulses on breakpoints at reltol 1e-5, and times are read as
+offsets from a nominal crossing, because ngspice's measures keep seven
+digits and a substituted vector six. One start-up for all three steps was
+tried and dropped: the taps follow vc with about 60 ns of memory, so the
+later passes decided 73 ps earlier.
+
+Block sweeps through gmin stepping
+----------------------------------
+
+The cp and comp_trip decks swept 241 DC points each way, every one falling
+back to gmin stepping through the bias, which made them 84 and 95 CPU s of
+the model bench's 402 at tt. Operating points at the seven vc values and a
+bisection of each trip to 20 uV give the same figures in 0.9 and 4.1 s.
