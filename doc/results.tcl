@@ -33,6 +33,9 @@ proc sig3 {value} {
         return 0
     }
     set size [expr {abs($value)}]
+    if {$value == round($value) && $size < 1e5} {
+        return [format %.0f $value]
+    }
     if {$size < 1e-3 || $size >= 1e5} {
         return [format %.2e $value]
     }
@@ -117,7 +120,10 @@ proc load_run {name config_paths} {
 # a run of signoff/ilro.toml that simulated the drawn cells as schematics is no result of the
 # drawn core
 proc check_extracted {run cells} {
-    set found [glob -nocomplain [file join [dict get $run folder] spec * * cells.spice]]
+    set found {}
+    foreach bench {lock freerun jitter lock_detect model agreement} {
+        lappend found {*}[glob -nocomplain [file join [dict get $run folder] spec $bench * cells.spice]]
+    }
     if {[llength $found] == 0} {
         fail "no cells.spice under [dict get $run folder]/spec"
     }
@@ -153,20 +159,32 @@ proc limit_of {item} {
 }
 
 proc corner_of {where} {
-    set corner [lindex $where 0]
+    set corner [lindex [split $where " ,"] 0]
     set short [lindex [split $corner _] 0]
-    set rest [lrange $where 1 end]
-    return [string trim "$short [join $rest {, }]"]
+    return [string trim "$short[string range $where [string length $corner] end]"]
+}
+
+# a stretch row is reported among the notes, as "stretch row NAME, STATE: TEXT"
+proc stretch_item {run name} {
+    set notes [expr {[dict exists $run report checks spec notes] ? [dict get $run report checks spec notes] : {}}]
+    foreach note $notes {
+        if {[regexp "^stretch row $name, (\[^:\]+): (.*)\$" $note -> state text]} {
+            set status [expr {[string match "met*" $state] ? "pass" : "missed"}]
+            return [dict create name $name status $status text $text]
+        }
+    }
+    fail "row $name has no item or stretch note in [dict get $run folder]/report.json"
 }
 
 # judged figure, its place, and the range over runs, of one row
 proc row_result {run row} {
     set name [dict get $row name]
     set items [dict get $run items]
-    if {![dict exists $items $name]} {
-        fail "row $name has no item in [dict get $run folder]/report.json"
+    if {[dict exists $items $name]} {
+        set item [dict get $items $name]
+    } else {
+        set item [stretch_item $run $name]
     }
-    set item [dict get $items $name]
     set figures [dict get $run report figures]
     if {![dict exists $figures spec.$name]} {
         fail "row $name has no figure in [dict get $run folder]/report.json"
@@ -193,7 +211,7 @@ proc row_result {run row} {
 proc status_word {result row} {
     set word [dict get $result status]
     if {[dict get $row stretch]} {
-        append word ", stretch"
+        append word " (stretch, gates nothing)"
     }
     return $word
 }
@@ -203,6 +221,19 @@ proc with_unit {value unit} {
 }
 
 # tables
+
+proc range_text {result row unit} {
+    set samples ""
+    regexp {of (\d+) samples} [dict get $result where] -> samples
+    if {[dict get $result statistic]} {
+        if {[dict get $row statistic] eq "3sigma"} {
+            return "mean - 3 sigma to mean + 3 sigma: [sig3 [dict get $result least]] to [with_unit [dict get $result greatest] $unit], $samples samples"
+        }
+        return "$samples samples"
+    }
+    set count [dict get $result count]
+    return "[sig3 [dict get $result least]] to [with_unit [dict get $result greatest] $unit], $count [expr {$count == 1 ? {run} : {runs}}]"
+}
 
 proc readme_table {runs_loaded} {
     set lines {}
@@ -216,7 +247,7 @@ proc readme_table {runs_loaded} {
             if {[dict get $result where] ne ""} {
                 append judged " ([dict get $result where])"
             }
-            set range "[sig3 [dict get $result least]] to [with_unit [dict get $result greatest] $unit], [dict get $result count] runs"
+            set range [range_text $result $row $unit]
             lappend lines "| [dict get $row name] | [string trim "[dict get $result limit] $unit"] | $judged | $range | [status_word $result $row] | [source_of [dict get $row figure]] |"
         }
     }
@@ -289,7 +320,7 @@ proc corner_lines {run} {
     foreach {corner label} $corners {
         set free [point_figures $run freerun $corner]
         set enable [point_figures $run freerun ${corner}_en_rise_1.2e-06]
-        set locked [point_figures $run lock ${corner}_detune_pct_1.0_harmonic_3.0]
+        set locked [point_figures $run lock ${corner}_detune_pct_1_harmonic_3]
         lappend lines "   * - $label" \
             "     - [sig3 [figure_of $free idd_ua freerun]] uA" \
             "     - [sig3 [figure_of $locked idd_ua lock]] uA" \

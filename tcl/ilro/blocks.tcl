@@ -9,11 +9,8 @@ namespace eval ilro::blocks {
 
 # decks of the benches, run again under a command bench
 
-# The text of a deck that runs the body of bench deck path (its title line
-# dropped) on the corner's models and cells. The header and the netlist come
-# first, because ngspice keeps the first definition of a subcircuit, so the
-# drawn cells' extracted netlists stand in for any schematic that the body
-# includes. Parameters follow the body, because the last .param wins.
+# Header and netlist go first, because ngspice keeps the first definition of a subcircuit, and
+# parameters last, because the last .param wins.
 proc ilro::blocks::deck_text {path header netlist root {parameters {}}} {
     if {![file exists $path]} {
         error "bench deck $path is missing"
@@ -43,8 +40,7 @@ proc ilro::blocks::deck_text {path header netlist root {parameters {}}} {
     return [join $text \n]\n
 }
 
-# The lines "name = number" of a run's output, as a dict. ngspice's echo of
-# a vector that was never set reads as a name, not a number, and is an error.
+# an echo of a vector never set reads as a name, and is an error
 proc ilro::blocks::figures {text} {
     set result [dict create]
     set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
@@ -73,9 +69,7 @@ proc ilro::blocks::require {figures names what} {
     return [lmap name $names {dict get $figures $name}]
 }
 
-# Starts a deck in its own folder under directory and returns the folder.
-# ngspice runs in the background, and its exit status lands in the file
-# status when it ends.
+# in the background; the exit status lands in the file status
 proc ilro::blocks::start_deck {directory name text} {
     set folder [file join $directory $name]
     file mkdir $folder
@@ -87,8 +81,6 @@ proc ilro::blocks::start_deck {directory name text} {
     return $folder
 }
 
-# Waits for the run in folder to end and returns what ngspice printed. A
-# run that exits non-zero or reports an error fails.
 proc ilro::blocks::finish_deck {folder} {
     set status [file join $folder status]
     while {![file exists $status] || [file size $status] == 0} {
@@ -113,14 +105,7 @@ proc ilro::blocks::finish_deck {folder} {
 
 # block parameters of the model
 
-# Runs the pump, comparator, loop and transconductor benches at the corner
-# of header and returns the model's parameters for each harmonic, with the
-# transistors' own free frequency. The capacitance on vc comes from the
-# slopes of vc in the whole loop and the pump's currents, so it holds every
-# load on vc. The injection's charge per half period is measured at each
-# harmonic's input frequency with code 2. The pump, comparator and
-# transconductor benches run with model_only, which skips what the model
-# does not read.
+# The capacitance on vc comes from vc's slopes in the whole loop, so it holds every load on vc.
 proc ilro::blocks::model_parameters {directory header netlist root {harmonics {1 3 5}}} {
     set start [list apply {{directory header netlist root name deck parameters} {
         set text [ilro::blocks::deck_text [file join $root $deck] $header $netlist $root $parameters]
@@ -185,10 +170,7 @@ proc ilro::blocks::model_parameters {directory header netlist root {harmonics {1
     return $result
 }
 
-# Input lag (ns) of a comparator that decides when its input, vc through a first-order lag
-# tau, crosses the trip point. On a ramp, a small step at time t after vc's crossing moves the
-# decision by the step's share 1 - exp(t/tau - 1), so the shifts shift_0 at the crossing and
-# shift_t at offset t give tau. A step at offset t that moves nothing bounds tau at t.
+# On a ramp a step t after the crossing moves the decision by 1 - exp(t/tau - 1) of its own.
 proc ilro::blocks::lag_from_shifts {offset shift_0 shift_t} {
     if {$offset <= 0} {
         error "the offset of the second step must be positive, not $offset"
@@ -215,8 +197,7 @@ proc ilro::blocks::start_lock_run {directory name header netlist root harmonic d
     return [start_deck $directory $name $text]
 }
 
-# one {locked free_spread_pct} pair a folder, in order; a run that failed or stopped decides
-# nothing and is an error
+# locked and free spread of each folder; a run that stopped decides nothing
 proc ilro::blocks::finish_lock_runs {folders} {
     set results {}
     foreach folder $folders {
