@@ -1,10 +1,20 @@
+set measured {}
+if {[lindex $argv 0] eq "--total"} {
+    set measured [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+    if {![string is double -strict $measured] || $measured <= 0} {
+        puts stderr "cpu_split: --total takes the measured CPU minutes, not '$measured'"
+        exit 2
+    }
+}
 if {[llength $argv] < 1} {
-    puts stderr "usage: tclsh doc/cpu_split.tcl RUN_FOLDER ..."
+    puts stderr "usage: tclsh doc/cpu_split.tcl ?--total CPU_MINUTES? RUN_FOLDER ..."
     exit 2
 }
 
 # Wall time of each one-thread run stands in for its CPU time, an upper bound where runs
-# share a core.
+# share a core; with --total each bench's share of the summed wall time is scaled to the
+# measured CPU time.
 
 proc span {start_file end_file} {
     return [list [file mtime $start_file] [file mtime $end_file]]
@@ -78,9 +88,19 @@ foreach folder $argv {
     split_run $folder ""
 }
 set total 0
+dict for {bench value} $seconds {
+    incr total $value
+}
+if {$total == 0} {
+    puts stderr "cpu_split: no timed run under $argv"
+    exit 1
+}
+set scale [expr {$measured eq "" ? 1.0 : 60.0 * $measured / $total}]
+puts [format "%-45s %12s %16s" bench "wall sum" [expr {$measured eq "" ? "" : "scaled to total"}]]
 foreach bench [lsort [dict keys $seconds]] {
     set value [dict get $seconds $bench]
-    incr total $value
-    puts [format "%-45s %7.1f min" $bench [expr {$value / 60.0}]]
+    puts [format "%-45s %8.1f min %12s" $bench [expr {$value / 60.0}] \
+        [expr {$measured eq "" ? "" : [format "%.1f min" [expr {$scale * $value / 60.0}]]}]]
 }
-puts [format "%-45s %7.1f min" "all simulations" [expr {$total / 60.0}]]
+puts [format "%-45s %8.1f min %12s" "all simulations" [expr {$total / 60.0}] \
+    [expr {$measured eq "" ? "" : [format "%.1f min" $measured]}]]

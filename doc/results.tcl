@@ -198,7 +198,8 @@ proc row_result {run row} {
     regexp {\) at ([^;]*)} [dict get $item text] -> where
     set typical {}
     foreach entry $values {
-        if {[lindex $entry 0] eq "tt_027C_1v80"} {
+        set place [lindex $entry 0]
+        if {[lindex [split $place " ,"] 0] eq "tt_027C_1v80" && ![string match "*sample*" $place]} {
             lappend typical [lindex $entry 1]
         }
     }
@@ -284,7 +285,8 @@ proc rst_table {runs_loaded} {
                     set typical "[sig3 [tcl::mathfunc::min {*}$typical]] to [with_unit [tcl::mathfunc::max {*}$typical] $unit]"
                 }
             }
-            lappend lines "   * - $about ([dict get $row name])" "     - $least" "     - $typical" "     - $greatest" \
+            lappend lines "   * - $about ([dict get $row name])" [string trimright "     - $least"] \
+                [string trimright "     - $typical"] [string trimright "     - $greatest"] \
                 "     - [dict get $result limit] $unit" "     - [source_of [dict get $row figure]]"
         }
     }
