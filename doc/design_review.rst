@@ -281,7 +281,10 @@ does every case whose cover is not built.
        Each change was measured on one run before and after.
      - The CPU time of the clean-clone run and its split by bench
        (``.ci/run`` and ``doc/cpu_split.tcl``), recorded in the README:
-       @@V2
+       229.6 CPU minutes and 1910 s on 8 cores for the clean-clone run of
+       60b5048, against 318 to 347 before (which counted no detached
+       simulation), still over the 150 planned, so ``ci_time`` stays
+       pending with its split.
    * - V3
      - The lock criterion read only the last 20 of 72 cycles, so a run with
        slips at cycles 21 and 52 and slow drift between them read as
