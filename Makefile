@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard layout/ilro_*.tcl)))
 .PHONY: sim test check results pending lock blocks extremes characterize layout pictures plots
 
 sim: layout
-	$(SIGNOFF) sim signoff/ilro.toml lock --corner $(CORNER) --at harmonic=3 --at detune_pct=1 --at ref_phase=0
+	$(SIGNOFF) sim signoff/ilro.toml lock --corner $(CORNER) --at harmonic=3 --at detune_pct=1 --at ref_phase=0 --samples 0
 
 test:
 	tclsh tests/all.tcl
