@@ -64,12 +64,17 @@ proc bracket {side} {
     return [list $d1 $d2]
 }
 
+proc largest_spread {side} {
+    global seen
+    return [tcl::mathfunc::max {*}[lmap entry $seen($side) {lindex $entry 2}]]
+}
+
 # proven model error
 # widen the bracket by the largest free spread, because each run's detuning is uncertain by it
 proc proven_error {side} {
-    global model seen
+    global model
     lassign [bracket $side] d1 d2
-    set spread [tcl::mathfunc::max {*}[lmap entry $seen($side) {lindex $entry 2}]]
+    set spread [largest_spread $side]
     set low [expr {$d1 - $spread}]
     if {$low <= 0} {
         error "the $side side's free spread of $spread% exceeds its locked detuning of $d1%"
@@ -119,7 +124,7 @@ set worst 0.0
 foreach side {high low} {
     lassign [bracket $side] d1 d2
     set error [proven_error $side]
-    set spread [tcl::mathfunc::max {*}[lmap entry $seen($side) {lindex $entry 2}]]
+    set spread [largest_spread $side]
     puts [format "model_%s_pct = %.6g" $side $model($side)]
     puts [format "bracket_%s_from_pct = %.6g" $side $d1]
     puts [format "bracket_%s_to_pct = %.6g" $side $d2]
