@@ -399,3 +399,15 @@ The cp and comp_trip decks swept 241 DC points each way, every one falling
 back to gmin stepping through the bias, which made them 84 and 95 CPU s of
 the model bench's 402 at tt. Operating points at the seven vc values and a
 bisection of each trip to 20 uV give the same figures in 0.9 and 4.1 s.
+
+Free period of a slow part
+--------------------------
+
+The first single-transient lock deck measured the free period from the first
+five clk rises after 0.8 us, which do not fit before the pause at 1.5 us
+below about 7 MHz. At ss, 105 C and 1.98 V (6.53 MHz, ``make extremes``) the
+measure found nothing and the run failed. The deck now takes a rough period
+from two rises after 0.8 us and measures the last four periods before the
+pause from there. The same deck, first written without its reltol option,
+gave free spreads of 1% to 1.6% in the agreement bench's runs, which is how
+the default tolerance's error first showed.
